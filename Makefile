@@ -1,0 +1,47 @@
+# Gostrel build, tests and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOGIC_VVP := build/gostrel_logic.vvp
+RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
+
+.PHONY: all logic cdac test signoff check demo lint clean
+
+all: logic cdac
+
+# Logic for co-simulation
+logic: $(LOGIC_VVP)
+
+$(LOGIC_VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s gostrel_logic_cosim -o $@ $(RTL)
+
+lint: $(RTL)
+	verilator --lint-only -Wall $(RTL) --top-module gostrel_logic_cosim
+
+# CDAC netlist, generated and committed
+cdac: spice/gostrel_cdac.spice
+
+spice/gostrel_cdac.spice: scripts/gen_cdac.tcl
+	tclsh scripts/gen_cdac.tcl > $@.new && mv $@.new $@
+
+# Tests of the project's own measurements
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Sign-off, every configuration in signoff/
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
+
+check: all lint test signoff
+
+# Whole channel at tt, with its figures
+demo: all
+	signoff sim signoff/gostrel.toml function --corner tt
+	signoff sim signoff/gostrel.toml wake --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+Gostrel CCCA offset with the chopper stopped
+
+* Supply, references and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 {vdd/2}
+Ibias vdd ibias 10u
+
+* Static logic through 50 ohm, chopper stopped, hold switches closed
+Rone vdd one 50
+Rzero zero 0 50
+Rchop zero chop 50
+Rhold zero hold 50
+Rreset zero reset 50
+
+* DAC at idle code
+Xdac one one one one one one one one one one one one one one one one
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ one one one one one one one one one one one one one one one one
++ zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero zero
++ sump sumn vdd vss gostrel_cdac
+
+Xccca sump sumn outp outn chop hold reset ibias vcm vdd vss gostrel_ccca
+
+* Filter input resistors, five 48 kohm units a side, returned to VCM
+XRP1 outp rp1 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRP2 rp1 rp2 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRP3 rp2 rp3 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRP4 rp3 rp4 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRP5 rp4 vcm vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRN1 outn rn1 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRN2 rn1 rn2 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRN3 rn2 rn3 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRN4 rn3 rn4 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+XRN5 rn4 vcm vss sky130_fd_pr__res_high_po W=0.35 L=47.4
+Cload_p outp vss 0.3p
+Cload_n outn vss 0.3p
+
+.control
+* Shift the threshold of one half of the input pair by 5 mV
+* The process corners already set delvto, so the shift is added to it.
+let shift = 0.005
+let base = @m.xccca.xmia0.msky130_fd_pr__nfet_01v8_lvt[delvto]
+let shifted = base + shift
+alter @m.xccca.xmia0.msky130_fd_pr__nfet_01v8_lvt[delvto] = shifted
+alter @m.xccca.xmia1.msky130_fd_pr__nfet_01v8_lvt[delvto] = shifted
+alter @m.xccca.xmia2.msky130_fd_pr__nfet_01v8_lvt[delvto] = shifted
+alter @m.xccca.xmia3.msky130_fd_pr__nfet_01v8_lvt[delvto] = shifted
+op
+
+* Report the raw outputs and the summing nodes
+let offset_in_mv = shift*1e3
+let raw_offset_mv = (v(xccca.rawp) - v(xccca.rawn))*1e3
+let sum_offset_mv = (v(sump) - v(sumn))*1e3
+let raw_cm_mv = (v(xccca.rawp) + v(xccca.rawn))/2*1e3 - v(vcm)*1e3
+let fold_margin_mv = (v(vdd) - v(xccca.folda))*1e3
+echo "offset_in_mv = $&offset_in_mv"
+echo "raw_offset_mv = $&raw_offset_mv"
+echo "sum_offset_mv = $&sum_offset_mv"
+echo "raw_cm_error_mv = $&raw_cm_mv"
+echo "source_headroom_mv = $&fold_margin_mv"
+quit
+.endc
+.end

@@ -1,0 +1,62 @@
+"""Gostrel wake-up, pop and idle-current figures"""
+
+import argparse
+import os
+import sys
+
+from gostrel_measure import (RecordError, lowpass, moving_mean, pop_peak, read_record,
+                             release_time, settle_time, window_mean)
+
+
+def logic_current_ma(path, vdd):
+    """Supply current of the logic from the flow's power report, in mA."""
+    with open(path) as stream:
+        for line in stream:
+            words = line.split()
+            if len(words) == 3 and words[0] == "power_w" and words[1] == "=":
+                return float(words[2]) / vdd * 1e3
+    raise RecordError(f"{path}: no 'power_w = ...' line")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wake.txt"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--logic-power", help="the flow's power report for the logic at typical")
+    options = parser.parse_args()
+    if options.vdd is None:
+        raise RecordError("no supply voltage: set SIGNOFF_VDD or give --vdd")
+
+    # Read the record
+    print(f"wake: reading {options.record}", file=sys.stderr)
+    record = read_record(options.record, ["vout", "isup", "pd"])
+    time, vout = record["time"], record["vout"]
+    start = release_time(time, record["pd"], options.vdd)
+    final = window_mean(time, vout, time[-1])
+
+    # Wake-up and pop
+    grid, mean = moving_mean(time, vout)
+    wake = settle_time(grid, mean, start, final)
+    grid, filtered = lowpass(time, vout)
+    pop = pop_peak(grid, filtered, start, final)
+    print(f"final_mv = {final * 1e3:.4f}")
+    print(f"wake_us = {wake * 1e6:.4f}")
+    print(f"pop_mv = {pop * 1e3:.4f}")
+
+    # Idle current, analog from the run and logic from the flow
+    analog = window_mean(time, record["isup"], time[-1]) * 1e3
+    print(f"idle_analog_ma = {analog:.5f}")
+    if options.logic_power and os.path.exists(options.logic_power):
+        logic = logic_current_ma(options.logic_power, options.vdd)
+        print(f"idle_logic_ma = {logic:.5f}")
+        print(f"idle_ma = {analog + logic:.5f}")
+    else:
+        print(f"wake: idle_ma not given, no logic power report at {options.logic_power}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RecordError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

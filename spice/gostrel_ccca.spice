@@ -1,0 +1,269 @@
+* Gostrel CCCA
+.subckt gostrel_ccca sump sumn outp outn chop hold reset ibias vcm vdd vss
+
+* Bias from ibias
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ terminates the 10 uA reference
+XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ copies the reference
+XMB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ reference for the folding sources
+XMB3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ 10 uA for the nmos cascode bias
+XMB4 vcn vcn vcnx vss sky130_fd_pr__nfet_01v8_lvt W=2.6667 L=0.5 ad=0.7733 as=0.7733 pd=5.9133 ps=5.9133 $ same density as the cascode
+XMB5 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ sets the sink drain voltage
+XMB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 10 uA for the pmos cascode bias
+XMB7 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the cascode
+XMB8 vcpx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sets the source drain voltage
+
+* Input pair
+XMIA0 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIA1 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIA2 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIA3 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIB0 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIB1 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIB2 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMIB3 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
+XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ tail of 400 uA
+
+* Folding sources and cascodes
+XMSA folda vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=215 L=1 ad=62.35 as=62.35 pd=430.58 ps=430.58 $ 325 uA, long for output resistance
+XMSB foldb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=215 L=1 ad=62.35 as=62.35 pd=430.58 ps=430.58 $ 325 uA, long for output resistance
+XMPA rawp vcp folda vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for a low saturation voltage
+XMPB rawn vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for a low saturation voltage
+XMNA rawp vcn sinka vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
+XMNB rawn vcn sinkb vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
+XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=30 L=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large area keeps its flicker noise low
+XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=30 L=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large area keeps its flicker noise low
+XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ share under CMFB, short for a high pole
+XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ share under CMFB, short for a high pole
+
+* Common-mode sense
+XRSA rawp cms vss sky130_fd_pr__res_high_po W=0.35 L=2200 $ 2 Mohm keeps the load light
+XCSA rawp cms sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ feeds the sense forward above the pole
+XRSB rawn cms vss sky130_fd_pr__res_high_po W=0.35 L=2200 $ 2 Mohm keeps the load light
+XCSB rawn cms sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ feeds the sense forward above the pole
+
+* Common-mode amplifier
+XMFA cma cms cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
+XMFB cmb vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
+XMFT cmtail ibias vss vss sky130_fd_pr__nfet_01v8 W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 30 uA tail
+XMFC cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ load and mirror input
+XMFD cmb cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ balances the pair
+XMFE vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ doubles the current for a fast pole
+XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=2 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ sets the sink share
+
+* Summing node bias
+* Return each summing node to the raw output of its own side, so the OTA offset
+* is held at DC. The wells sit on the midpoint, which keeps junction leakage
+* across the devices instead of onto the summing node.
+XMRA1 sump pseudoa pseudoa pseudoa sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+XMRA2 rawp pseudoa pseudoa pseudoa sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+XMRB1 sumn pseudob pseudob pseudob sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+XMRB2 rawn pseudob pseudob pseudob sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+
+* Reset switches
+XMZAn sump resetd rawp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
+XMZAp sump resetb rawp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
+XMZBn sumn resetd rawn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
+XMZBp sumn resetb rawn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
+
+* Reset buffer
+XMZI1n resetb reset vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the logic
+XMZI1p resetb reset vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load on the logic
+XMZI2n resetd resetb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four small gates
+XMZI2p resetd resetb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four small gates
+
+* Chop delay
+XMDSn chopslow chop vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the designed delay
+XMDSp chopslow chop vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=4.5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ long channel sets the designed delay
+XMDHn chopsharp chopslow vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small to limit crowbar on the slow edge
+XMDHp chopsharp chopslow vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ small to limit crowbar on the slow edge
+XMDTn chopmid chopsharp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
+XMDTp chopmid chopsharp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+XMD1n phase1 chopmid vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
+XMD1p phase1 chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives one clock line of the choppers
+XMD2n chopbuf chopmid vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper to the matching line
+XMD2p chopbuf chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper to the matching line
+XMD3n phase0 chopbuf vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
+XMD3p phase0 chopbuf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives one clock line of the choppers
+
+* Output chopper
+XMOAn rawn phase0 demp vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMOAp rawn phase1 demp vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMOBn rawp phase0 demn vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMOBp rawp phase1 demn vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMOCn rawp phase1 demp vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMOCp rawp phase0 demp vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMODn rawn phase1 demn vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMODp rawn phase0 demn vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+
+* Feedback chopper
+* Each gain capacitor follows the demodulated output of its own phase, so at a
+* chop edge it meets a plate that already holds the right charge.
+XMGAn gainp phase0 demn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGAp gainp phase1 demn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGBn gainn phase0 demp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGBp gainn phase1 demp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGCn gainp phase1 demp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGCp gainp phase0 demp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGDn gainn phase1 demn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGDp gainn phase0 demn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+
+* Hold buffer
+XMHI1n holdb hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the nfets off first
+XMHI1p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ turns the nfets off first
+XMHI2n holdd holdb vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the pfet gates
+XMHI2p holdd holdb vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the pfet gates
+
+* Hold switches
+XMHAn demp holdb outp vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMHAp demp holdd outp vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMHBn demn holdb outn vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+XMHBp demn holdd outn vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
+
+* Hold and reservoir capacitors
+XCHA outp vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ about 2 pF holds the filter input
+XCHB outn vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ about 2 pF holds the filter input
+XCDA demp vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ about 1.5 pF softens the chop-edge kick
+XCDB demn vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ about 1.5 pF softens the chop-edge kick
+
+* Gain capacitors
+XCGP0 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP1 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP2 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP3 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP4 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP5 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP6 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP7 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP8 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP9 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP10 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP11 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP12 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP13 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP14 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP15 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP16 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP17 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP18 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP19 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP20 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP21 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP22 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP23 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP24 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP25 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP26 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP27 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP28 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP29 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP30 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP31 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP32 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP33 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP34 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP35 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP36 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP37 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP38 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP39 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP40 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP41 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP42 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP43 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP44 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP45 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP46 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP47 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP48 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP49 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP50 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP51 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP52 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP53 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP54 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP55 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP56 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP57 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP58 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP59 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP60 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP61 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP62 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGP63 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN0 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN1 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN2 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN3 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN4 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN5 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN6 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN7 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN8 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN9 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN10 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN11 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN12 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN13 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN14 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN15 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN16 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN17 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN18 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN19 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN20 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN21 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN22 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN23 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN24 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN25 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN26 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN27 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN28 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN29 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN30 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN31 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN32 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN33 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN34 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN35 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN36 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN37 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN38 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN39 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN40 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN41 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN42 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN43 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN44 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN45 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN46 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN47 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN48 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN49 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN50 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN51 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN52 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN53 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN54 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN55 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN56 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN57 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN58 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN59 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN60 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN61 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN62 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+XCGN63 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
+
+* Wire estimates
+Cwire_sump sump vss 40f $ summing node across the gain array
+Cwire_sumn sumn vss 40f $ summing node across the gain array
+Cwire_gainp gainp vss 80f $ gain array bottom plates
+Cwire_gainn gainn vss 80f $ gain array bottom plates
+Cwire_rawp rawp vss 50f $ OTA output to the choppers
+Cwire_rawn rawn vss 50f $ OTA output to the choppers
+Cwire_demp demp vss 60f $ chopper to the hold switch
+Cwire_demn demn vss 60f $ chopper to the hold switch
+Cwire_phase0 phase0 vss 60f $ chopper clock line
+Cwire_phase1 phase1 vss 60f $ chopper clock line
+.ends gostrel_ccca

@@ -1,0 +1,260 @@
+"""Tests of the Gostrel output measurements"""
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "measure"))
+
+import gostrel_measure as gm  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+WINDOW = gm.WINDOW_S
+
+
+def write_record(path, columns):
+    names = list(columns)
+    table = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as stream:
+        stream.write(" ".join(names) + "\n")
+        for row in table:
+            stream.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def step_record(final, step_at, length=36e-6, points=20000):
+    time = np.linspace(0, length, points)
+    vout = np.where(time >= step_at, final, 0.0)
+    return time, vout
+
+
+# Averaging window and moving mean
+
+def test_window_is_four_frames():
+    assert WINDOW == pytest.approx(4 * 65 / 49.92e6, rel=1e-9)
+
+
+def test_moving_mean_reaches_band_one_window_after_step():
+    time, vout = step_record(0.1, 5e-6)
+    grid, mean = gm.moving_mean(time, vout)
+    wake = gm.settle_time(grid, mean, 0.0, 0.1)
+    assert wake == pytest.approx(5e-6 + WINDOW * (1 - 0.002 / 0.1), abs=0.03e-6)
+
+
+def test_moving_mean_cancels_the_carrier():
+    time = np.linspace(0, 20e-6, 400001)
+    carrier = np.where((time * gm.PWM_HZ) % 1 < 0.7, 1.0, -1.0)
+    grid, mean = gm.moving_mean(time, carrier)
+    assert np.nanmean(mean[len(mean) // 2:]) == pytest.approx(0.4, abs=2e-3)
+
+
+def test_window_mean_of_pwm():
+    time = np.linspace(0, 12e-6, 600001)
+    pwm = np.where((time * gm.PWM_HZ) % 1 < 0.25, 1.8, 0.0)
+    assert gm.window_mean(time, pwm, 12e-6) == pytest.approx(0.45, abs=2e-3)
+
+
+def test_window_outside_record_fails():
+    time, vout = step_record(0.1, 1e-6, length=4e-6)
+    with pytest.raises(gm.RecordError):
+        gm.window_mean(time, vout, 4e-6)
+
+
+# Settling picks the last excursion, in either order
+
+def test_settle_time_takes_the_later_excursion():
+    grid = np.linspace(0, 30e-6, 3001)
+    mean = np.zeros_like(grid)
+    mean[(grid > 4e-6) & (grid < 5e-6)] = 0.010
+    mean[(grid > 9e-6) & (grid < 9.5e-6)] = -0.003
+    assert gm.settle_time(grid, mean, 1e-6, 0.0) == pytest.approx(9.5e-6 - 1e-6, abs=0.02e-6)
+    mean = np.zeros_like(grid)
+    mean[(grid > 4e-6) & (grid < 5e-6)] = -0.003
+    mean[(grid > 9e-6) & (grid < 9.5e-6)] = 0.010
+    assert gm.settle_time(grid, mean, 1e-6, 0.0) == pytest.approx(9.5e-6 - 1e-6, abs=0.02e-6)
+
+
+def test_settle_time_ignores_before_release():
+    grid = np.linspace(0, 30e-6, 3001)
+    mean = np.where(grid < 2e-6, 0.5, 0.0)
+    assert gm.settle_time(grid, mean, 3e-6, 0.0) == 0.0
+
+
+def test_never_settled_fails():
+    grid = np.linspace(0, 30e-6, 3001)
+    mean = np.where(grid > 29e-6, 0.1, 0.0)
+    with pytest.raises(gm.RecordError):
+        gm.settle_time(grid, mean, 0.0, 0.0)
+
+
+# Low-pass and pop
+
+def test_lowpass_step_overshoot_is_butterworth():
+    time, vout = step_record(0.1, 50e-6, length=400e-6)
+    grid, filtered = gm.lowpass(time, vout)
+    overshoot = math.exp(-math.pi)  # second-order Butterworth, 4.32 %
+    assert gm.pop_peak(grid, filtered, 0.0, 0.1) == pytest.approx(0.1 * overshoot, rel=0.02)
+
+
+def test_lowpass_impulse_peak():
+    time = np.array([0, 10e-6, 10e-6 + 1e-12, 11e-6, 11e-6 + 1e-12, 200e-6])
+    vout = np.array([0, 0, 1.0, 1.0, 0, 0])
+    grid, filtered = gm.lowpass(time, vout)
+    omega = 2 * math.pi * gm.LOWPASS_HZ
+    expected = 1e-6 * omega * math.exp(-math.pi / 4)
+    assert gm.pop_peak(grid, filtered, 0.0, 0.0) == pytest.approx(expected, rel=0.02)
+
+
+def test_lowpass_passes_dc_and_stops_carrier():
+    time = np.linspace(0, 200e-6, 2000001)
+    carrier = 0.2 + 0.5 * np.sign(np.sin(2 * math.pi * gm.PWM_HZ * time))
+    grid, filtered = gm.lowpass(time, carrier)
+    tail = filtered[grid > 150e-6]
+    assert np.mean(tail) == pytest.approx(0.2, abs=2e-3)
+    assert np.ptp(tail) < 1e-3
+
+
+def test_pop_is_measured_outside_the_band_on_both_sides():
+    grid = np.linspace(0, 10e-6, 1001)
+    final = 0.05
+    above = np.where((grid > 2e-6) & (grid < 3e-6), final + 0.012, final)
+    below = np.where((grid > 5e-6) & (grid < 6e-6), -0.004, above)
+    assert gm.pop_peak(grid, below, 0.0, final) == pytest.approx(0.012)
+    above = np.where((grid > 2e-6) & (grid < 3e-6), final + 0.004, final)
+    below = np.where((grid > 5e-6) & (grid < 6e-6), -0.012, above)
+    assert gm.pop_peak(grid, below, 0.0, final) == pytest.approx(0.012)
+
+
+def test_pop_band_follows_a_negative_final():
+    grid = np.linspace(0, 10e-6, 1001)
+    filtered = np.where(grid > 5e-6, -0.05, 0.0)
+    assert gm.pop_peak(grid, filtered, 0.0, -0.05) == 0.0
+    assert gm.pop_peak(grid, filtered, 0.0, 0.0) == pytest.approx(0.05)
+
+
+# Transfer formula and code levels
+
+def test_expected_output():
+    assert gm.expected_output(24, 16, 1.8) == pytest.approx(0.72)
+    assert gm.expected_output(8, 24, 1.8) == pytest.approx(-0.4375 * 0.8 * 1.8)
+    assert gm.expected_output(16, 16, 1.62) == 0.0
+    assert gm.expected_output(32, 16, 1.98) == pytest.approx(0.8 * 1.98)
+
+
+def test_levels_drop_edge_glitches():
+    time = np.linspace(0, 30e-6, 30001)
+    coarse = np.where(time < 10e-6, 24, np.where(time < 20e-6, 16, 8)).astype(float)
+    fine = np.where(time < 20e-6, 16, 24).astype(float)
+    coarse[10000] = 0
+    segments = gm.levels(time, coarse, fine)
+    assert [segment[2:] for segment in segments] == [(24, 16), (16, 16), (8, 24)]
+    assert segments[0][1] == pytest.approx(10e-6, abs=2e-9)
+
+
+def test_release_time_interpolates():
+    time = np.array([0, 1e-6, 2e-6, 3e-6])
+    pd = np.array([1.8, 1.8, 0.0, 0.0])
+    assert gm.release_time(time, pd, 1.8) == pytest.approx(1.5e-6)
+
+
+def test_release_needs_power_down_at_start():
+    with pytest.raises(gm.RecordError):
+        gm.release_time(np.array([0, 1e-6]), np.array([0.0, 0.0]), 1.8)
+
+
+# Records that must fail
+
+def test_missing_record_fails():
+    with pytest.raises(gm.RecordError):
+        gm.read_record(os.path.join(CASES, "no_such_record.txt"), ["vout"])
+
+
+def test_garbled_record_fails():
+    with pytest.raises(gm.RecordError):
+        gm.read_record(os.path.join(CASES, "wake_garbled.txt"), ["vout", "isup", "pd"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(gm.RecordError):
+        gm.read_record(os.path.join(CASES, "wake_missing_column.txt"), ["vout", "isup", "pd"])
+
+
+# Post scripts end to end
+
+def run_post(script, record, vdd="1.8", extra=()):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "measure", script), "--record", record,
+                           "--vdd", vdd, *extra], capture_output=True, text=True)
+
+
+def figures(output):
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = float(words[2])
+    return found
+
+
+def test_wake_post_on_a_known_wake(tmp_path):
+    time = np.linspace(0, 100e-6, 100001)
+    pd = np.where(time < 1e-6, 1.8, 0.0)
+    vout = np.where(time >= 12e-6, 0.01, 0.0)
+    isup = np.full_like(time, 1.5e-3)
+    path = tmp_path / "wake.txt"
+    write_record(path, {"time": time, "vout": vout, "isup": isup, "pd": pd})
+    result = run_post("wake_post.py", str(path))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["wake_us"] == pytest.approx(11 + WINDOW * 1e6 * 0.8, abs=0.03)
+    assert found["pop_mv"] == pytest.approx(10 * math.exp(-math.pi), rel=0.05)
+    assert found["idle_analog_ma"] == pytest.approx(1.5, rel=1e-4)
+    assert "idle_ma" not in found
+
+
+def test_wake_post_adds_the_logic_power(tmp_path):
+    time = np.linspace(0, 36e-6, 3601)
+    pd = np.where(time < 1e-6, 1.8, 0.0)
+    path = tmp_path / "wake.txt"
+    write_record(path, {"time": time, "vout": 0 * time, "isup": np.full_like(time, 2e-3), "pd": pd})
+    report = tmp_path / "power.txt"
+    report.write_text("power_w = 1.8e-4\n")
+    found = figures(run_post("wake_post.py", str(path), extra=("--logic-power", str(report))).stdout)
+    assert found["idle_ma"] == pytest.approx(2.1, rel=1e-4)
+
+
+def test_wake_post_fails_on_garbled_record():
+    result = run_post("wake_post.py", os.path.join(CASES, "wake_garbled.txt"))
+    assert result.returncode != 0
+    assert "wake_us" not in result.stdout
+
+
+def test_function_post_on_a_known_staircase(tmp_path):
+    time = np.linspace(0, 36e-6, 72001)
+    pd = np.where(time < 0.2e-6, 1.8, 0.0)
+    coarse = np.where(time < 20e-6, 24, np.where(time < 28e-6, 16, 8)).astype(float)
+    fine = np.where(time < 28e-6, 16, 24).astype(float)
+    vout = np.where(time < 20.5e-6, 0.72 * 1.01, np.where(time < 28.5e-6, 0.0036, -0.63 * 0.99))
+    sump = 0.9 + np.where((time > 5e-6) & (time < 5.1e-6), 0.25, 0.0)
+    sumn = 0.9 - np.where((time > 7e-6) & (time < 7.1e-6), 0.1, 0.0)
+    path = tmp_path / "function.txt"
+    write_record(path, {"time": time, "vout": vout, "sump": sump, "sumn": sumn,
+                        "mc": coarse, "mf": fine, "pd": pd})
+    result = run_post("function_post.py", str(path))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["gain_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert found["error_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert found["sum_excursion_mv"] == pytest.approx(250, abs=1)
+
+
+def test_function_post_needs_the_gain_level(tmp_path):
+    time = np.linspace(0, 20e-6, 4001)
+    path = tmp_path / "function.txt"
+    write_record(path, {"time": time, "vout": 0 * time, "sump": 0 * time, "sumn": 0 * time,
+                        "mc": np.full_like(time, 16), "mf": np.full_like(time, 16),
+                        "pd": np.where(time < 1e-6, 1.8, 0.0)})
+    assert run_post("function_post.py", str(path)).returncode != 0
