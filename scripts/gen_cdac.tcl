@@ -12,20 +12,22 @@ set coarse_side 5.93
 set fine_side 2
 
 # Set device sizes (W L in um, then an optional threshold flavour)
-set delay_n {0.7 6.5 lvt}
-set delay_p {1.4 6.5 lvt}
-set coarse_shaper_n {1.3 0.15}
-set coarse_shaper_p {3 0.15}
-set coarse_buffer_n {6 0.15}
-set coarse_buffer_p {14 0.15}
-set coarse_driver_n {3 0.15}
-set coarse_driver_p {8 0.15}
-set fine_shaper_n {0.84 0.15}
-set fine_shaper_p {1.68 0.15}
-set fine_buffer_n {1.5 0.15}
-set fine_buffer_p {3.5 0.15}
-set fine_driver_n {0.7 0.15}
-set fine_driver_p {1.6 0.15}
+set coarse_delay_n {1 5.2 lvt}
+set coarse_delay_p {2.4 5.2 lvt}
+set coarse_shaper_n {3 0.15}
+set coarse_shaper_p {7 0.15}
+set coarse_buffer_n {12 0.15}
+set coarse_buffer_p {28 0.15}
+set coarse_driver_n {8 0.15}
+set coarse_driver_p {22 0.15}
+set fine_delay_n {0.7 5.2 lvt}
+set fine_delay_p {1.3 5.2 lvt}
+set fine_shaper_n {1.3 0.15}
+set fine_shaper_p {3 0.15}
+set fine_buffer_n {2 0.15}
+set fine_buffer_p {5 0.15}
+set fine_driver_n {1.2 0.15}
+set fine_driver_p {3.2 0.15}
 
 proc junction {w} {
     set area [format %.4g [expr {$w * 0.29}]]
@@ -50,8 +52,8 @@ proc inverter {prefix in out size_n size_p reason} {
 
 # Write one element with its driver and its two capacitors
 proc element {k kind} {
-    global delay_n delay_p coarse_side fine_side
-    foreach name {shaper_n shaper_p buffer_n buffer_p driver_n driver_p} {
+    global coarse_side fine_side
+    foreach name {delay_n delay_p shaper_n shaper_p buffer_n buffer_p driver_n driver_p} {
         global ${kind}_$name
         set $name [set ${kind}_$name]
     }

@@ -5,12 +5,7 @@
 XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit, 10 uA
 
 * First stage tail
-XMtail0 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMtail1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMtail2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMtail3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMtail4 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMtail5 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
+XMtail tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 mult=6 $ six units give 60 uA
 
 * Input pair
 XMinp0 x1n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=3 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large area for 1/f noise, weak inversion at VDD/2
@@ -32,18 +27,8 @@ XMctln x1p cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.
 * Output stage
 XMoutp outp x1n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.0 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm2 sets the second pole
 XMoutn outn x1p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1.0 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ gm2 sets the second pole
-XMsinkp0 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkp1 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkp2 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkp3 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkp4 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkp5 outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkn0 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkn1 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkn2 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkn3 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkn4 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
-XMsinkn5 outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 6 units give 60 uA
+XMsinkp outp ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 mult=6 $ six units give 60 uA
+XMsinkn outn ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=6 mult=6 $ six units give 60 uA
 
 * Miller compensation
 XRzp x1n zp vss sky130_fd_pr__res_high_po w=0.35 l=4.0 $ nulls the right-half-plane zero
@@ -76,8 +61,7 @@ XCsp outp cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ bypasses the sense resistors 
 XCsn outn cms sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ bypasses the sense resistors at high frequency
 
 * Common-mode error amplifier
-XMetail0 etail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2 units give 20 uA
-XMetail1 etail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 2 units give 20 uA
+XMetail etail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 mult=2 $ two units give 20 uA
 XMeref eref vcm etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
 XMesen cmc cms etail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched pair
 XMedum eref eref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ balances the reference side

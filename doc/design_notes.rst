@@ -1,0 +1,116 @@
+Design notes
+============
+
+Each note is a failure met while building the first cut, with its cause and the fix.
+Figures are schematic simulations at tt unless a corner is named.
+
+Logic co-simulation
+-------------------
+
+Whole channel stalled at time zero
+   The channel run made no progress past the first nanosecond. ngspice 45's Icarus
+   shim stalls whenever seven or more bits change at once in a d_cosim output vector
+   whose width is over 32 bits and not a multiple of 32 (33, 48 and 70 bits stalled,
+   32, 64 and 96 ran). The logic's 70 outputs are padded to 96 bits in
+   ``rtl/gostrel_logic_cosim.sv``, and the channel names the spare bits.
+
+Whole channel
+-------------
+
+Operating point of the whole channel
+   The channel's operating point failed gmin and source stepping and fell back to a
+   transient one after about 166 CPU-seconds. The whole-channel decks start from zero
+   with ``uic`` while PD is high, so every node settles in the first 200 ns.
+
+XSPICE cuts the transient tolerance
+   With XSPICE devices present, ngspice lowers trtol to 1, which doubled the number of
+   time points. The whole-channel decks set ``xtrtol=7`` and KLU.
+
+CCCA
+----
+
+Low loop gain
+   Folding sources at L = 0.5 um sat at the edge of triode, so the loop gain was 39 dB
+   (about 1.1 % gain error). Sources at L = 1 um and cascodes at L = 0.7 um, biased for
+   about 0.32 V across the source, give about 51 dB.
+
+CMFB railed at the first bias point
+   A narrow pfet_01v8_lvt diode has about 40 mV less threshold than the wide folding
+   source, so the 32:1 mirror gave 16 % less current. The source width was set by
+   simulation and the fixed sink share reduced.
+
+Flicker noise at 384 kHz
+   The L = 1 um nfet sinks dominated at 31 nV/rtHz. Fixed sinks at L = 4 um with four
+   times the area and the input pair at 200 uA a side give 18.8 nV/rtHz.
+
+Common-mode phase margin
+   Long CMFB-controlled sinks put a pole near 14 MHz on the control node (36 deg).
+   The CMFB share is at L = 2 um with a faster diode.
+
+Common-mode error at the corners
+   A 25 uA CMFB share of 130 uA left +360 mV at ff_hot and -138 mV at ss_cold. A
+   50 uA share and a 30 uA CMFB tail leave +89 and -37 mV.
+
+Summing-node bias element
+   With the well at VDD, the simulator's junction conductance outweighed the
+   pseudo-resistor. Back-to-back lvt pfets with the well on their midpoint fixed it.
+
+Chop-edge kick
+   Without a reservoir on the demodulated outputs, the charge that C_GAIN needs at a
+   chop edge with full scale held pushed the summing nodes past the rails. A 1.5 pF
+   MIM on each demodulated output limits the swing to about 0.92 V at tt.
+
+Chop delay
+   Copying the CDAC's slow stage gave 3.9 ns at ss_cold behind the heavier chopper
+   buffers. L = 4.5 um and a 2.1 um pfet give 2.1 to 2.7 ns there.
+
+Loop filter and triangle amplifier
+----------------------------------
+
+First-stage loads in triode
+   Small pfet loads (W = 2, L = 4 um) needed 1.3 V of source-gate voltage, so the
+   first stage gave 18 dB. Wider and longer loads (W = 20, L = 4 um) fixed it.
+
+CMFB phase margin of 8 deg
+   The CMFB drove all six load gates, about 4 pF, which put a pole near 3 MHz. The
+   CMFB now controls a third of the load and has 76 to 83 deg.
+
+Integrator 2 unstable with a series R_z
+   R_z and the amplifier's 1.3 pF input capacitance made a pole near 200 kHz and left
+   15 deg. The zero now comes from a feedforward capacitor from integrator 1's output
+   to integrator 2's input, at R2 times Cff, with a high-frequency gain of Cff/C2.
+
+Loop break read wrong gains
+   Voltage injection alone misread the loop gain where high-impedance networks drive
+   the 1.3 pF input. ``filter_loop`` combines voltage and current injection.
+
+Margin short with the feedforward load
+   Integrator 1's margin fell to 27 deg. A 2 pF Miller capacitor, a 4.9 kOhm nulling
+   resistor and a W = 60, L = 1 um output device restore it.
+
+CDAC, comparator and bridge
+---------------------------
+
+CDAC delay spread
+   Standard-threshold long devices varied 2.55 times over the corners (3.27 ns at
+   ss_cold, 1.28 ns at ff_hot). A long lvt delay stage cut the spread to 1.6 to 2 times.
+
+CDAC edges and skew
+   One sharpening inverter after the slow node gave 230 to 340 ps edges. Two stages
+   give 104 ps at tt and 160 ps at ss_cold. Sizing the splitter like the buffer cut
+   the P to N skew to 33 ps at tt.
+
+The kit's mult parameter does not multiply
+   The kit's MOSFET subcircuits use ``mult`` only to scale their mismatch terms and
+   never pass it to the device, so a switch written with ``mult=60`` acted as one
+   5 um device (170 Ohm). Parallel units use the instance multiplier ``m``, and a
+   merged unit that needs the mismatch of N separate units carries ``m=N mult=N``.
+
+Bridge dead time
+   Skewed sensing inverters alone gave 0.46 to 0.58 ns. A long lvt device on the
+   turn-off edge of each sensing inverter gives 1.2 to 2.25 ns over the corners.
+
+Comparator input range
+   At a full-scale crossing one input pair sits near VCM + 0.36 V and the other near
+   VCM - 0.36 V, so no single-polarity pair covers both at ss_cold. The comparator has
+   n and p pairs, with the p-pair currents folded onto the n-pair loads.
