@@ -23,7 +23,7 @@ lint: $(RTL)
 cdac: spice/gostrel_cdac.spice
 
 spice/gostrel_cdac.spice: scripts/gen_cdac.tcl
-	tclsh scripts/gen_cdac.tcl > $@.new && mv $@.new $@
+	tclsh scripts/gen_cdac.tcl
 
 # Tests of the project's own measurements
 test:

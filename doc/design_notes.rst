@@ -9,10 +9,16 @@ Logic co-simulation
 
 Whole channel stalled at time zero
    The channel run made no progress past the first nanosecond. ngspice 45's Icarus
-   shim stalls whenever seven or more bits change at once in a d_cosim output vector
-   whose width is over 32 bits and not a multiple of 32 (33, 48 and 70 bits stalled,
-   32, 64 and 96 ran). The logic's 70 outputs are padded to 96 bits in
-   ``rtl/gostrel_logic_cosim.sv``, and the channel names the spare bits.
+   shim stalls when several bits change at once in a d_cosim port wider than 32 bits,
+   and passes only the top 32 bits of such a port. The co-simulation wrapper
+   ``rtl/gostrel_logic_cosim.sv`` splits the 70 outputs into ports of 6, 32 and 32 bits.
+
+Logic inputs lost
+   With the analog-to-digital bridges at their default 1 ns delay and with an
+   undefined band between their thresholds, some input changes never reached Icarus:
+   PD's release and simultaneous code-pin changes were lost, so the logic stayed in
+   reset with unknown codes. The channel's input bridges switch at VDD/2 with a 0.1 ns
+   delay, and a run of the logic alone showed every input change arriving.
 
 Whole channel
 -------------

@@ -8,14 +8,14 @@ XMn_clk2 mclk_i mclk_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.5
 XMp_clk2 mclk_i mclk_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
 
 * Logic, co-simulated in Icarus
-* The top 26 bits of the logic's output vector are spare padding.
 Ain [mclk_i pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0] [d_mclk d_pd d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] gostrel_logic_in
 Alogic [d_mclk d_pd d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
-+ [d_spare25 d_spare24 d_spare23 d_spare22 d_spare21 d_spare20 d_spare19 d_spare18 d_spare17 d_spare16 d_spare15 d_spare14 d_spare13 d_spare12 d_spare11 d_spare10 d_spare9 d_spare8 d_spare7 d_spare6 d_spare5 d_spare4 d_spare3 d_spare2 d_spare1 d_spare0
-+ d_frame d_triclk d_mute d_reset d_hold d_chop d_b63 d_b62 d_b61 d_b60 d_b59 d_b58 d_b57 d_b56 d_b55 d_b54 d_b53 d_b52 d_b51 d_b50 d_b49 d_b48 d_b47 d_b46 d_b45 d_b44 d_b43 d_b42 d_b41 d_b40 d_b39 d_b38 d_b37 d_b36 d_b35 d_b34 d_b33 d_b32 d_b31 d_b30 d_b29 d_b28 d_b27 d_b26 d_b25 d_b24 d_b23 d_b22 d_b21 d_b20 d_b19 d_b18 d_b17 d_b16 d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] gostrel_logic_core
++ [d_frame d_triclk d_mute d_reset d_hold d_chop d_b63 d_b62 d_b61 d_b60 d_b59 d_b58 d_b57 d_b56 d_b55 d_b54 d_b53 d_b52 d_b51 d_b50 d_b49 d_b48 d_b47 d_b46 d_b45 d_b44 d_b43 d_b42 d_b41 d_b40 d_b39 d_b38 d_b37 d_b36 d_b35 d_b34 d_b33 d_b32 d_b31 d_b30 d_b29 d_b28 d_b27 d_b26 d_b25 d_b24 d_b23 d_b22 d_b21 d_b20 d_b19 d_b18 d_b17 d_b16 d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] gostrel_logic_core
 Aout [d_frame d_triclk d_mute d_reset d_hold d_chop d_b63 d_b62 d_b61 d_b60 d_b59 d_b58 d_b57 d_b56 d_b55 d_b54 d_b53 d_b52 d_b51 d_b50 d_b49 d_b48 d_b47 d_b46 d_b45 d_b44 d_b43 d_b42 d_b41 d_b40 d_b39 d_b38 d_b37 d_b36 d_b35 d_b34 d_b33 d_b32 d_b31 d_b30 d_b29 d_b28 d_b27 d_b26 d_b25 d_b24 d_b23 d_b22 d_b21 d_b20 d_b19 d_b18 d_b17 d_b16 d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 + [frame triclk mute reset hold chop b63 b62 b61 b60 b59 b58 b57 b56 b55 b54 b53 b52 b51 b50 b49 b48 b47 b46 b45 b44 b43 b42 b41 b40 b39 b38 b37 b36 b35 b34 b33 b32 b31 b30 b29 b28 b27 b26 b25 b24 b23 b22 b21 b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] gostrel_logic_out
-.model gostrel_logic_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+* Give the input bridge one threshold and a short delay. With an undefined band and
+* the default 1 ns delay, ngspice 45 dropped some input changes on their way to Icarus.
+.model gostrel_logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 .model gostrel_logic_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/gostrel_logic.vvp"]
 .model gostrel_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 
