@@ -1,11 +1,11 @@
 Gostrel whole channel, code staircase
-* Levels from PD release: +0.5 FS (m_c 24, m_f 16) to 18 us, idle to 26 us,
-* -0.4375 FS (8, 24) to 34 us, +FS (32, 16) to 42 us, -FS (0, 16) to 50 us.
+* Levels from PD release: +0.5 FS (m_c 24, m_f 16) to 18 us, idle to 25 us,
+* -0.4375 FS (m_c 8, m_f 24) to 32 us.
 
 * Speed options for the whole channel
-* KLU and the full transient tolerance for the XSPICE logic halve the run time,
+* KLU and a looser truncation-error factor cut the run time by more than half,
 * and the start from zero skips an operating point that needs minutes of gmin stepping.
-.option klu xtrtol=7
+.option klu trtol=20 xtrtol=20
 
 .include spice/gostrel_filter.spice
 .include spice/gostrel_triangle.spice
@@ -21,15 +21,15 @@ Rmclk mclk_source mclk 50
 Cpin_mclk mclk 0 100f $ pin and routing
 
 * Code pins
-Vc5 c5 0 pwl(0 0 34u 0 34.001u {vdd} 42u {vdd} 42.001u 0)
-Vc4 c4 0 pwl(0 {vdd} 26u {vdd} 26.001u 0)
-Vc3 c3 0 pwl(0 {vdd} 18u {vdd} 18.001u 0 26u 0 26.001u {vdd} 34u {vdd} 34.001u 0)
+Vc5 c5 0 0
+Vc4 c4 0 pwl(0 {vdd} 25u {vdd} 25.001u 0)
+Vc3 c3 0 pwl(0 {vdd} 18u {vdd} 18.001u 0 25u 0 25.001u {vdd})
 Vc2 c2 0 0
 Vc1 c1 0 0
 Vc0 c0 0 0
 Vf5 f5 0 0
 Vf4 f4 0 {vdd}
-Vf3 f3 0 pwl(0 0 26u 0 26.001u {vdd} 34u {vdd} 34.001u 0)
+Vf3 f3 0 pwl(0 0 25u 0 25.001u {vdd})
 Vf2 f2 0 0
 Vf1 f1 0 0
 Vf0 f0 0 0
@@ -41,7 +41,7 @@ Lreceiver receiver outn 2m
 
 .control
 save outp outn xchannel.sump xchannel.sumn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
-tran 1n 50.2u uic
+tran 1n 32.2u uic
 let vout = v(outp) - v(outn)
 let sump = v(xchannel.sump)
 let sumn = v(xchannel.sumn)

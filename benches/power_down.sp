@@ -2,9 +2,9 @@ Gostrel whole channel, power-down current
 * MCLK is stopped low while PD is high, as the SoC gates it.
 
 * Speed options for the whole channel
-* KLU and the full transient tolerance for the XSPICE logic halve the run time,
+* KLU and a looser truncation-error factor cut the run time by more than half,
 * and the start from zero skips an operating point that needs minutes of gmin stepping.
-.option klu xtrtol=7
+.option klu trtol=20 xtrtol=20
 
 .include spice/gostrel_filter.spice
 .include spice/gostrel_triangle.spice

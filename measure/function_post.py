@@ -14,11 +14,13 @@ GAIN_LEVEL = (24, 16)
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--record", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "function.txt"))
+    parser.add_argument("--record-name", default="function.txt")
+    parser.add_argument("--record", help="the record's path, by default the record name in SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     options = parser.parse_args()
     if options.vdd is None:
         raise RecordError("no supply voltage: set SIGNOFF_VDD or give --vdd")
+    options.record = options.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), options.record_name)
 
     # Read the record
     print(f"function: reading {options.record}", file=sys.stderr)
