@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac test signoff check demo lint clean
+.PHONY: all logic cdac test signoff check demo full-scale lint clean
 
 all: logic cdac
 
@@ -42,6 +42,10 @@ check: all lint test signoff
 demo: all
 	signoff sim signoff/gostrel.toml function --corner tt
 	signoff sim signoff/gostrel.toml wake --corner tt
+
+# Whole channel at +FS and -FS, too long for CI, recorded in the README
+full-scale: all
+	signoff sim signoff/gostrel.toml function_full_scale --corner tt
 
 clean:
 	rm -rf build

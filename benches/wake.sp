@@ -1,9 +1,9 @@
 Gostrel whole channel, wake-up at idle code
 
 * Speed options for the whole channel
-* KLU and a looser truncation-error factor cut the run time by more than half,
+* KLU and looser truncation and convergence tolerances cut the run time by more than half,
 * and the start from zero skips an operating point that needs minutes of gmin stepping.
-.option klu trtol=20 xtrtol=20
+.option klu trtol=40 xtrtol=40 reltol=2e-3
 
 .include spice/gostrel_filter.spice
 .include spice/gostrel_triangle.spice

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The architecture was reviewed twice before and during the first transistor cut.
-Each review worked concrete cases through the plan by hand and reported only faults
-it could show. The table keeps every case that held, its severity, what was done
+The architecture was reviewed twice by reading and hand calculation, once before
+any design work and once as the first transistor cut began. Each review worked
+concrete cases through the architecture and reported only faults it could show. The table keeps every case that held, its severity, what was done
 and the test or run that now covers it. A case whose part is not built yet stands
 on the pending list in ``signoff/pending``.
 
@@ -75,20 +75,23 @@ Second review
      - serious
      - Each summing node returns to the raw OTA output of its own side through a
        pseudo-resistor, ahead of the output chopper.
-     - ``benches/ccca_offset.sp`` (5 mV pair offset, stopped chopper)
+     - row ``ccca_dc_feedback`` of ``signoff/gostrel.toml`` (5 mV pair offset,
+       stopped chopper, raw output offset within 50 mV at every corner)
    * - Releasing reset with a live code on the DAC stores it in C_GAIN as a
        chop-rate error.
      - serious
      - The logic loads idle code (m = 16) while reset is high and at the frame
        boundary that releases it, and live codes only from the next boundary.
-     - ``function`` wakes at +0.5 FS, the logic's own bench (not built yet)
+     - ``function`` wakes at +0.5 FS. The logic's own bench, which will check the
+       idle load directly, is not built yet and stands on the pending list.
    * - A comparator pair that sees the whole filter difference saturates at full
        scale, so mismatch decides the edge.
      - serious
      - Each input pair takes one filter output and one triangle output, so it is
        balanced at the crossing.
-     - ``benches/comparator_delay.sp`` at full scale, +FS and -FS levels in
-       ``function``
+     - rows ``comparator_full_scale_rise`` and ``comparator_full_scale_fall``
+       (delay at full scale at most 8 ns at every corner), and the whole channel at
+       +FS and -FS in ``make full-scale``, which is too long for CI
    * - At a chop edge with full scale held, the OTA must recharge C_GAIN, about
        4.7 pC a side at 1.98 V, and the summing nodes jump by about 0.9 V.
      - serious
