@@ -40,7 +40,7 @@ Rreceiver outp receiver 100
 Lreceiver receiver outn 2m
 
 .control
-save outp outn xchannel.sump xchannel.sumn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
+save vdd outp outn xchannel.sump xchannel.sumn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
 tran 1n 32.2u uic
 let vout = v(outp) - v(outn)
 let sump = v(xchannel.sump)

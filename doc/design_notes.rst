@@ -30,7 +30,22 @@ Operating point of the whole channel
 
 XSPICE cuts the transient tolerance
    With XSPICE devices present, ngspice lowers trtol to 1, which doubled the number of
-   time points. The whole-channel decks set ``xtrtol=7`` and KLU.
+   time points. The whole-channel decks set KLU, ``trtol`` and ``xtrtol`` of 40 and
+   ``reltol`` of 2e-3. Against ``xtrtol=7`` alone a 0.6 us run at tt fell from 83 to
+   30 CPU-seconds, on a loaded machine.
+
+Whole channel too slow for CI
+   The first channel ran about 110 CPU-seconds per microsecond. The CDAC held 768 of its
+   1170 MOSFETs, six inverters an element, and the amplifiers had their unit devices as
+   separate instances. Each CDAC element now has four inverters, and unit devices that
+   need no separate mismatch draw are one instance with ``m`` (and ``mult`` for their
+   mismatch), which leaves about 910 MOSFETs. The staircase keeps the three levels of its
+   row, and the +FS and -FS levels moved to ``make full-scale``.
+
+Staircase record lost
+   The first CI run of ``function`` wrote no record at any corner. The deck derived the
+   code from ``v(vdd)``, but did not save that node, so the code vectors were empty.
+   The deck now saves ``vdd``.
 
 CCCA
 ----
