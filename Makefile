@@ -43,7 +43,7 @@ demo: all
 	signoff sim signoff/gostrel.toml function --corner tt
 	signoff sim signoff/gostrel.toml wake --corner tt
 
-# Whole channel at +FS and -FS, too long for CI, recorded in the README
+# Whole channel at +FS and -FS, too long for CI
 full-scale: all
 	signoff sim signoff/gostrel.toml function_full_scale --corner tt
 
