@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac test signoff check demo full-scale lint clean
+.PHONY: all logic cdac test signoff check demo full-scale accuracy lint clean
 
 all: logic cdac
 
@@ -43,9 +43,17 @@ demo: all
 	signoff sim signoff/gostrel.toml function --corner tt
 	signoff sim signoff/gostrel.toml wake --corner tt
 
-# Whole channel at +FS and -FS, too long for CI
+# Whole channel at +FS, -FS and code 1.125, too long for CI
 full-scale: all
-	signoff sim signoff/gostrel.toml function_full_scale --corner tt
+	tclsh scripts/variant.tcl function_full_scale benches/function.sp \
+	    "python3 measure/function_post.py --gain-level none" tt \
+	    level1_coarse=32 level2_coarse=0 level3_coarse=32 level3_fine=32
+
+# Held +0.5 FS with the decks' options and at ngspice's default tolerances
+accuracy: all
+	signoff sim signoff/gostrel.toml hold --corner tt
+	tclsh scripts/variant.tcl hold_reference benches/hold.sp \
+	    "python3 measure/function_post.py --record-name hold.txt" tt -default-tolerances
 
 clean:
 	rm -rf build

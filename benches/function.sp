@@ -1,12 +1,14 @@
 Gostrel whole channel, code staircase
-* Levels from PD release: +0.5 FS (m_c 24, m_f 16) to 18 us, idle to 25 us,
-* -0.4375 FS (m_c 8, m_f 24) to 32 us.
+* Level codes by ones count. The live code reaches the DAC at frame 9 after the
+* PD release, and each later code at the first frame start after its pin change.
+* Each level's 26-period window then ends at the next arrival and opens at least
+* 4 us after its own (frames 9, 17 and 25, record end 42.1 us).
+.param level1_coarse=24 level1_fine=16
+.param level2_coarse=16 level2_fine=16
+.param level3_coarse=8 level3_fine=24
+.param change2=21.2u change3=31.6u
 
-* Speed options for the whole channel
-* KLU and looser truncation and convergence tolerances cut the run time by more than half,
-* and the start from zero skips an operating point that needs minutes of gmin stepping.
-.option klu trtol=40 xtrtol=40 reltol=2e-3
-
+.include benches/channel_speed.inc
 .include spice/gostrel_filter.spice
 .include spice/gostrel_triangle.spice
 .include spice/gostrel_channel.spice
@@ -20,19 +22,20 @@ Vmclk mclk_source 0 pulse(0 {vdd} 0 1n 1n 9.016n 20.032n)
 Rmclk mclk_source mclk 50
 Cpin_mclk mclk 0 100f $ pin and routing
 
-* Code pins
-Vc5 c5 0 0
-Vc4 c4 0 pwl(0 {vdd} 25u {vdd} 25.001u 0)
-Vc3 c3 0 pwl(0 {vdd} 18u {vdd} 18.001u 0 25u 0 25.001u {vdd})
-Vc2 c2 0 0
-Vc1 c1 0 0
-Vc0 c0 0 0
-Vf5 f5 0 0
-Vf4 f4 0 {vdd}
-Vf3 f3 0 pwl(0 0 25u 0 25.001u {vdd})
-Vf2 f2 0 0
-Vf1 f1 0 0
-Vf0 f0 0 0
+* Code pins, one bit of each level's ones count
+.func bit(count, k) {floor(count/pow(2, k)) - 2*floor(count/pow(2, k + 1))}
+Vc5 c5 0 pwl(0 {vdd*bit(level1_coarse, 5)} change2 {vdd*bit(level1_coarse, 5)} {change2+1n} {vdd*bit(level2_coarse, 5)} change3 {vdd*bit(level2_coarse, 5)} {change3+1n} {vdd*bit(level3_coarse, 5)})
+Vc4 c4 0 pwl(0 {vdd*bit(level1_coarse, 4)} change2 {vdd*bit(level1_coarse, 4)} {change2+1n} {vdd*bit(level2_coarse, 4)} change3 {vdd*bit(level2_coarse, 4)} {change3+1n} {vdd*bit(level3_coarse, 4)})
+Vc3 c3 0 pwl(0 {vdd*bit(level1_coarse, 3)} change2 {vdd*bit(level1_coarse, 3)} {change2+1n} {vdd*bit(level2_coarse, 3)} change3 {vdd*bit(level2_coarse, 3)} {change3+1n} {vdd*bit(level3_coarse, 3)})
+Vc2 c2 0 pwl(0 {vdd*bit(level1_coarse, 2)} change2 {vdd*bit(level1_coarse, 2)} {change2+1n} {vdd*bit(level2_coarse, 2)} change3 {vdd*bit(level2_coarse, 2)} {change3+1n} {vdd*bit(level3_coarse, 2)})
+Vc1 c1 0 pwl(0 {vdd*bit(level1_coarse, 1)} change2 {vdd*bit(level1_coarse, 1)} {change2+1n} {vdd*bit(level2_coarse, 1)} change3 {vdd*bit(level2_coarse, 1)} {change3+1n} {vdd*bit(level3_coarse, 1)})
+Vc0 c0 0 pwl(0 {vdd*bit(level1_coarse, 0)} change2 {vdd*bit(level1_coarse, 0)} {change2+1n} {vdd*bit(level2_coarse, 0)} change3 {vdd*bit(level2_coarse, 0)} {change3+1n} {vdd*bit(level3_coarse, 0)})
+Vf5 f5 0 pwl(0 {vdd*bit(level1_fine, 5)} change2 {vdd*bit(level1_fine, 5)} {change2+1n} {vdd*bit(level2_fine, 5)} change3 {vdd*bit(level2_fine, 5)} {change3+1n} {vdd*bit(level3_fine, 5)})
+Vf4 f4 0 pwl(0 {vdd*bit(level1_fine, 4)} change2 {vdd*bit(level1_fine, 4)} {change2+1n} {vdd*bit(level2_fine, 4)} change3 {vdd*bit(level2_fine, 4)} {change3+1n} {vdd*bit(level3_fine, 4)})
+Vf3 f3 0 pwl(0 {vdd*bit(level1_fine, 3)} change2 {vdd*bit(level1_fine, 3)} {change2+1n} {vdd*bit(level2_fine, 3)} change3 {vdd*bit(level2_fine, 3)} {change3+1n} {vdd*bit(level3_fine, 3)})
+Vf2 f2 0 pwl(0 {vdd*bit(level1_fine, 2)} change2 {vdd*bit(level1_fine, 2)} {change2+1n} {vdd*bit(level2_fine, 2)} change3 {vdd*bit(level2_fine, 2)} {change3+1n} {vdd*bit(level3_fine, 2)})
+Vf1 f1 0 pwl(0 {vdd*bit(level1_fine, 1)} change2 {vdd*bit(level1_fine, 1)} {change2+1n} {vdd*bit(level2_fine, 1)} change3 {vdd*bit(level2_fine, 1)} {change3+1n} {vdd*bit(level3_fine, 1)})
+Vf0 f0 0 pwl(0 {vdd*bit(level1_fine, 0)} change2 {vdd*bit(level1_fine, 0)} {change2+1n} {vdd*bit(level2_fine, 0)} change3 {vdd*bit(level2_fine, 0)} {change3+1n} {vdd*bit(level3_fine, 0)})
 
 * Channel and receiver
 Xchannel pd mclk c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 frame outp outn vdd 0 gostrel_channel
@@ -40,8 +43,8 @@ Rreceiver outp receiver 100
 Lreceiver receiver outn 2m
 
 .control
-save vdd outp outn xchannel.sump xchannel.sumn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
-tran 1n 32.2u uic
+save vdd outp outn frame xchannel.reset xchannel.sump xchannel.sumn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
+tran 5n 42.1u uic
 let vout = v(outp) - v(outn)
 let sump = v(xchannel.sump)
 let sumn = v(xchannel.sumn)
@@ -49,9 +52,11 @@ let half = 0.5 * v(vdd)
 let mc = 32*(v(c5) gt half) + 16*(v(c4) gt half) + 8*(v(c3) gt half) + 4*(v(c2) gt half) + 2*(v(c1) gt half) + (v(c0) gt half)
 let mf = 32*(v(f5) gt half) + 16*(v(f4) gt half) + 8*(v(f3) gt half) + 4*(v(f2) gt half) + 2*(v(f1) gt half) + (v(f0) gt half)
 let pd = v(pd)
+let reset = v(xchannel.reset)
+let frame = v(frame)
 set wr_singlescale
 set wr_vecnames
-wrdata function.txt vout sump sumn mc mf pd
+wrdata function.txt vout sump sumn mc mf pd reset frame
 quit
 .endc
 .end

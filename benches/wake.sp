@@ -1,10 +1,6 @@
 Gostrel whole channel, wake-up at idle code
 
-* Speed options for the whole channel
-* KLU and looser truncation and convergence tolerances cut the run time by more than half,
-* and the start from zero skips an operating point that needs minutes of gmin stepping.
-.option klu trtol=40 xtrtol=40 reltol=2e-3
-
+.include benches/channel_speed.inc
 .include spice/gostrel_filter.spice
 .include spice/gostrel_triangle.spice
 .include spice/gostrel_channel.spice
@@ -30,14 +26,15 @@ Rreceiver outp receiver 100
 Lreceiver receiver outn 2m
 
 .control
-save outp outn pd vdd#branch
-tran 1n 36.2u uic
+save outp outn pd vdd#branch xchannel.reset
+tran 5n 36.2u uic
 let vout = v(outp) - v(outn)
 let isup = -i(vdd)
 let pd = v(pd)
+let reset = v(xchannel.reset)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt vout isup pd
+wrdata wake.txt vout outp outn isup pd reset
 quit
 .endc
 .end

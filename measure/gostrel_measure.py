@@ -95,12 +95,20 @@ def window_mean(time, value, end, window=WINDOW_S):
     return float(np.trapezoid(values, points) / window)
 
 
-def lowpass(time, value, corner=LOWPASS_HZ, step=None):
+def lowpass(time, value, corner=LOWPASS_HZ, step=None, start=None, initial=None):
     """Second-order Butterworth low-pass, bilinear transform, uniform grid.
 
-    The filter starts from rest at the first sample's value.
+    The filter starts at rest at initial (default: the first kept sample) and
+    sees only the record from start on (default: its first sample).
     """
     step = step or 1 / (corner * 5000)
+    if start is not None:
+        if start < time[0] or start >= time[-1]:
+            raise RecordError(f"filter start {start:.3e} s lies outside the record")
+        first = np.interp(start, time, value)
+        kept = time > start
+        time = np.concatenate(([start], time[kept]))
+        value = np.concatenate(([first], value[kept]))
     grid, samples = binned(time, value, step)
     warped = 2 / step * math.tan(math.pi * corner * step)
     k = warped * step / 2
@@ -113,7 +121,8 @@ def lowpass(time, value, corner=LOWPASS_HZ, step=None):
     a2 = (1 - k / q + k * k) / norm
 
     out = np.empty_like(samples)
-    x1 = x2 = y1 = y2 = samples[0]
+    rest = samples[0] if initial is None else initial
+    x1 = x2 = y1 = y2 = rest
     for index, x0 in enumerate(samples):
         y0 = b0 * x0 + b1 * x1 + b2 * x2 - a1 * y1 - a2 * y2
         out[index] = y0
@@ -199,3 +208,51 @@ def release_time(time, pd, vdd):
     index = falling[0]
     fraction = (pd[index] - vdd / 2) / (pd[index] - pd[index + 1])
     return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def crossings(time, value, threshold, rising=True):
+    """Times at which value crosses threshold, rising or falling, interpolated."""
+    above = value > threshold
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def reset_release(time, reset, vdd, after):
+    """Time at which the logic's reset falls after the power-down release.
+
+    A channel that never leaves reset fails here.
+    """
+    falls = crossings(time, reset, vdd / 2, rising=False)
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        raise RecordError("reset never falls after the power-down release")
+    return float(falls[0])
+
+
+def code_arrival(frame_starts, change, reset_fall, guard=10e-9):
+    """Frame start at which a code set on the pins at change reaches the DAC.
+
+    The logic samples the pins at each frame start and loads idle code through
+    reset and at the boundary that releases it, so a live code arrives at the
+    first frame start after both the pin change and the reset release.
+    """
+    later = frame_starts[(frame_starts > change + guard) & (frame_starts > reset_fall + guard)]
+    if len(later) == 0:
+        raise RecordError(f"no frame start after the code set at {change:.3e} s")
+    return float(later[0])
+
+
+def bridge_activity(time, outp, outn, vdd, end, window=WINDOW_S):
+    """Bridge common mode over supply and rising edges of OUTP in the window ending at end.
+
+    A running bridge at idle averages half the supply on each output and switches
+    once per PWM period. A muted bridge holds both outputs low.
+    """
+    common = window_mean(time, (outp + outn) / 2, end, window) / vdd
+    edges = crossings(time, outp, vdd / 2)
+    count = int(np.count_nonzero((edges > end - window) & (edges <= end)))
+    return common, count

@@ -4,8 +4,12 @@ import argparse
 import os
 import sys
 
-from gostrel_measure import (RecordError, lowpass, moving_mean, pop_peak, read_record,
-                             release_time, settle_time, window_mean)
+from gostrel_measure import (RecordError, bridge_activity, lowpass, moving_mean, pop_peak,
+                             read_record, release_time, reset_release, settle_time, window_mean)
+
+MUTED_S = 100e-9
+RUNNING_EDGES = 13
+RUNNING_COMMON = (0.3, 0.7)
 
 
 def logic_current_ma(path, vdd):
@@ -29,18 +33,37 @@ def main():
 
     # Read the record
     print(f"wake: reading {options.record}", file=sys.stderr)
-    record = read_record(options.record, ["vout", "isup", "pd"])
+    record = read_record(options.record, ["vout", "outp", "outn", "isup", "pd", "reset"])
     time, vout = record["time"], record["vout"]
     start = release_time(time, record["pd"], options.vdd)
+    unmute = reset_release(time, record["reset"], options.vdd, start)
     final = window_mean(time, vout, time[-1])
 
-    # Wake-up and pop
+    # Bridge running in the last window
+    # At idle the output is zero both muted and running, so a channel stuck in
+    # reset would pass on the output alone.
+    common, edges = bridge_activity(time, record["outp"], record["outn"], options.vdd, time[-1])
+    print(f"bridge_cm_ratio = {common:.4f}")
+    print(f"bridge_edges = {edges}")
+    if edges < RUNNING_EDGES or not RUNNING_COMMON[0] < common < RUNNING_COMMON[1]:
+        raise RecordError(f"the bridge does not run in the last window ({edges} edges, "
+                          f"common mode {common:.3f} of the supply)")
+
+    # Wake-up
     grid, mean = moving_mean(time, vout)
     wake = settle_time(grid, mean, start, final)
-    grid, filtered = lowpass(time, vout)
-    pop = pop_peak(grid, filtered, start, final)
     print(f"final_mv = {final * 1e3:.4f}")
+    print(f"unmute_us = {(unmute - start) * 1e6:.4f}")
     print(f"wake_us = {wake * 1e6:.4f}")
+
+    # Pop, filtered from the muted state before the release
+    # The deck starts with uic, and its first nanoseconds ring, so the filter
+    # starts at rest at the mean of the muted window just ahead of the release.
+    muted_from = start - MUTED_S
+    muted = window_mean(time, vout, start, MUTED_S)
+    grid, filtered = lowpass(time, vout, start=muted_from, initial=muted)
+    pop = pop_peak(grid, filtered, start, final)
+    print(f"muted_mv = {muted * 1e3:.4f}")
     print(f"pop_mv = {pop * 1e3:.4f}")
 
     # Idle current, analog from the run and logic from the flow

@@ -10,6 +10,7 @@ module gostrel_logic #(
     parameter int IDLE        = 16
 ) (
     input  logic                  mclk,
+    input  logic                  mclk_late,
     input  logic                  pd,
     input  logic [5:0]            coarse,
     input  logic [5:0]            fine,
@@ -47,7 +48,7 @@ module gostrel_logic #(
     endfunction
 
     // Synchronise power-down, asserted at once and released on MCLK
-    always_ff @(posedge mclk or posedge pd)
+    always_ff @(posedge mclk_late or posedge pd)
         if (pd)
             pd_sync <= 2'b11;
         else
@@ -58,7 +59,7 @@ module gostrel_logic #(
     // Frame counter, cycle 0 is the dead-band cycle
     assign frame_start = (cycle == CYCLE_BITS'(FRAME - 1));
 
-    always_ff @(posedge mclk or negedge active)
+    always_ff @(posedge mclk_late or negedge active)
         if (!active)
             cycle <= CYCLE_BITS'(FRAME - 1);
         else if (frame_start)
@@ -66,24 +67,30 @@ module gostrel_logic #(
         else
             cycle <= cycle + 1'b1;
 
-    always_ff @(posedge mclk or negedge active)
-        if (!active) begin
-            hold  <= 1'b0;
+    always_ff @(posedge mclk_late or negedge active)
+        if (!active)
             frame <= 1'b0;
-        end else begin
-            hold  <= frame_start;
+        else
             frame <= frame_start;
-        end
+
+    // Hold on the undelayed clock
+    // Every other register runs on mclk_late, 1 to 3 ns behind mclk, so hold is
+    // asserted before the element bits and chop move and released a cycle later.
+    always_ff @(posedge mclk or negedge active)
+        if (!active)
+            hold <= 1'b0;
+        else
+            hold <= frame_start;
 
     // Chop toggles at every frame start
-    always_ff @(posedge mclk or negedge active)
+    always_ff @(posedge mclk_late or negedge active)
         if (!active)
             chop <= 1'b0;
         else if (frame_start)
             chop <= ~chop;
 
     // Wake sequence, reset and mute held for whole frames
-    always_ff @(posedge mclk or negedge active)
+    always_ff @(posedge mclk_late or negedge active)
         if (!active) begin
             wake_count <= '0;
             reset      <= 1'b1;
@@ -98,7 +105,7 @@ module gostrel_logic #(
     // Load at the frame start, rotate in cycles 1 to 64
     // Idle is loaded while reset is high and at the boundary that releases it,
     // so the feedback capacitors are never cleared with a live code on the DAC.
-    always_ff @(posedge mclk or negedge active)
+    always_ff @(posedge mclk_late or negedge active)
         if (!active) begin
             coarse_dem <= thermometer(6'(IDLE));
             fine_dem   <= thermometer(6'(IDLE));
@@ -114,7 +121,7 @@ module gostrel_logic #(
     assign fine_bits   = fine_dem ^ {ELEMENTS{chop}};
 
     // Triangle clock at MCLK/10, aligned with the frame counter
-    always_ff @(posedge mclk or negedge active)
+    always_ff @(posedge mclk_late or negedge active)
         if (!active) begin
             tri_count <= '0;
             triclk    <= 1'b0;

@@ -12,18 +12,10 @@ set coarse_side 5.93
 set fine_side 2
 
 # Set device sizes (W L in um, then an optional threshold flavour)
-set coarse_delay_n {1 5.2 lvt}
-set coarse_delay_p {2.4 5.2 lvt}
-set coarse_shaper_n {3 0.15}
-set coarse_shaper_p {7 0.15}
 set coarse_buffer_n {12 0.15}
 set coarse_buffer_p {28 0.15}
 set coarse_driver_n {8 0.15}
 set coarse_driver_p {22 0.15}
-set fine_delay_n {0.7 5.2 lvt}
-set fine_delay_p {1.3 5.2 lvt}
-set fine_shaper_n {1.3 0.15}
-set fine_shaper_p {3 0.15}
 set fine_buffer_n {2 0.15}
 set fine_buffer_p {5 0.15}
 set fine_driver_n {1.2 0.15}
@@ -50,18 +42,18 @@ proc inverter {prefix in out size_n size_p reason} {
         [mos ${prefix}p p $out $in vdd vdd $size_p $reason]]
 }
 
-# Write one element with its driver and its two capacitors
+# Write one element with its two plate drivers and its two capacitors
+# The element bits come from registers on the delayed clock, so the element
+# needs no delay stage of its own.
 proc element {k kind} {
     global coarse_side fine_side
-    foreach name {delay_n delay_p shaper_n shaper_p buffer_n buffer_p driver_n driver_p} {
+    foreach name {buffer_n buffer_p driver_n driver_p} {
         global ${kind}_$name
         set $name [set ${kind}_$name]
     }
     set side [set ${kind}_side]
     set lines [list "* [string totitle $kind] element $k"]
-    lappend lines {*}[inverter XD${k} b$k slow$k $delay_n $delay_p "long low-threshold channel sets the delay with little corner spread"]
-    lappend lines {*}[inverter XS${k} slow$k sharp$k $shaper_n $shaper_p "small to limit crowbar on the slow edge"]
-    lappend lines {*}[inverter XN${k} sharp$k platen$k $buffer_n $buffer_p "drives the N plate and the P plate driver gate"]
+    lappend lines {*}[inverter XN${k} b$k platen$k $buffer_n $buffer_p "drives the N plate and the P plate driver gate"]
     lappend lines {*}[inverter XP${k} platen$k platep$k $driver_n $driver_p "fast so the P plate lags the N plate little"]
     set reason [expr {$kind eq "coarse" ? "8 Cu with the edge term" : "one Cu"}]
     lappend lines "XCP$k sump platep$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side \$ $reason"

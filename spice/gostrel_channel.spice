@@ -1,15 +1,12 @@
 * Gostrel audio output channel
 .subckt gostrel_channel pd mclk c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 frame outp outn vdd vss
 
-* MCLK input buffer
-XMn_clk1 mclk_b mclk vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small input load on the clock pin
-XMp_clk1 mclk_b mclk vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet for a centred threshold
-XMn_clk2 mclk_i mclk_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the logic's clock tree
-XMp_clk2 mclk_i mclk_b vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the nfet
+* Clock buffer and register delay
+Xclock mclk mclk_i mclk_late vdd vss gostrel_clock
 
 * Logic, co-simulated in Icarus
-Ain [mclk_i pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0] [d_mclk d_pd d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] gostrel_logic_in
-Alogic [d_mclk d_pd d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
+Ain [mclk_i mclk_late pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0] [d_mclk d_late d_pd d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0] gostrel_logic_in
+Alogic [d_mclk d_late d_pd d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0]
 + [d_frame d_triclk d_mute d_reset d_hold d_chop d_b63 d_b62 d_b61 d_b60 d_b59 d_b58 d_b57 d_b56 d_b55 d_b54 d_b53 d_b52 d_b51 d_b50 d_b49 d_b48 d_b47 d_b46 d_b45 d_b44 d_b43 d_b42 d_b41 d_b40 d_b39 d_b38 d_b37 d_b36 d_b35 d_b34 d_b33 d_b32 d_b31 d_b30 d_b29 d_b28 d_b27 d_b26 d_b25 d_b24 d_b23 d_b22 d_b21 d_b20 d_b19 d_b18 d_b17 d_b16 d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0] gostrel_logic_core
 Aout [d_frame d_triclk d_mute d_reset d_hold d_chop d_b63 d_b62 d_b61 d_b60 d_b59 d_b58 d_b57 d_b56 d_b55 d_b54 d_b53 d_b52 d_b51 d_b50 d_b49 d_b48 d_b47 d_b46 d_b45 d_b44 d_b43 d_b42 d_b41 d_b40 d_b39 d_b38 d_b37 d_b36 d_b35 d_b34 d_b33 d_b32 d_b31 d_b30 d_b29 d_b28 d_b27 d_b26 d_b25 d_b24 d_b23 d_b22 d_b21 d_b20 d_b19 d_b18 d_b17 d_b16 d_b15 d_b14 d_b13 d_b12 d_b11 d_b10 d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0]
 + [frame triclk mute reset hold chop b63 b62 b61 b60 b59 b58 b57 b56 b55 b54 b53 b52 b51 b50 b49 b48 b47 b46 b45 b44 b43 b42 b41 b40 b39 b38 b37 b36 b35 b34 b33 b32 b31 b30 b29 b28 b27 b26 b25 b24 b23 b22 b21 b20 b19 b18 b17 b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0] gostrel_logic_out

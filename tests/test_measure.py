@@ -199,27 +199,73 @@ def figures(output):
     return found
 
 
+def bridge_outputs(time, running_from, vdd=1.8):
+    """Both bridge outputs switching in phase at half duty from running_from, low before."""
+    pwm = np.where((time * gm.PWM_HZ) % 1 < 0.5, vdd, 0.0)
+    running = time >= running_from
+    return np.where(running, pwm, 0.0), np.where(running, pwm, 0.0)
+
+
+def wake_record(time, vout, release=1e-6, unmute=11e-6, vdd=1.8, running=True):
+    outp, outn = bridge_outputs(time, unmute if running else 2 * time[-1], vdd)
+    return {"time": time, "vout": vout, "outp": outp, "outn": outn,
+            "isup": np.full_like(time, 1.5e-3), "pd": np.where(time < release, vdd, 0.0),
+            "reset": np.where(time < unmute, vdd, 0.0)}
+
+
 def test_wake_post_on_a_known_wake(tmp_path):
-    time = np.linspace(0, 100e-6, 100001)
-    pd = np.where(time < 1e-6, 1.8, 0.0)
+    time = np.linspace(0, 100e-6, 200001)
     vout = np.where(time >= 12e-6, 0.01, 0.0)
-    isup = np.full_like(time, 1.5e-3)
     path = tmp_path / "wake.txt"
-    write_record(path, {"time": time, "vout": vout, "isup": isup, "pd": pd})
+    write_record(path, wake_record(time, vout))
     result = run_post("wake_post.py", str(path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["wake_us"] == pytest.approx(11 + WINDOW * 1e6 * 0.8, abs=0.03)
+    assert found["unmute_us"] == pytest.approx(10, abs=0.01)
     assert found["pop_mv"] == pytest.approx(10 * math.exp(-math.pi), rel=0.05)
     assert found["idle_analog_ma"] == pytest.approx(1.5, rel=1e-4)
+    assert found["bridge_cm_ratio"] == pytest.approx(0.5, abs=0.01)
+    assert found["bridge_edges"] == 26
     assert "idle_ma" not in found
 
 
-def test_wake_post_adds_the_logic_power(tmp_path):
-    time = np.linspace(0, 36e-6, 3601)
-    pd = np.where(time < 1e-6, 1.8, 0.0)
+def test_wake_post_ignores_a_glitch_ahead_of_the_release(tmp_path):
+    time = np.linspace(0, 40e-6, 80001)
+    vout = np.where(time < 10e-9, 0.087, 0.0)
     path = tmp_path / "wake.txt"
-    write_record(path, {"time": time, "vout": 0 * time, "isup": np.full_like(time, 2e-3), "pd": pd})
+    write_record(path, wake_record(time, vout, release=0.2e-6, unmute=10.6e-6))
+    result = run_post("wake_post.py", str(path))
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["pop_mv"] < 0.01
+    assert found["muted_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_post_fails_when_the_bridge_stays_muted(tmp_path):
+    time = np.linspace(0, 40e-6, 80001)
+    path = tmp_path / "wake.txt"
+    write_record(path, wake_record(time, 0 * time, running=False))
+    result = run_post("wake_post.py", str(path))
+    assert result.returncode != 0
+    assert "wake_us" not in result.stdout
+
+
+def test_wake_post_fails_when_reset_never_falls(tmp_path):
+    time = np.linspace(0, 40e-6, 80001)
+    record = wake_record(time, 0 * time)
+    record["reset"] = np.full_like(time, 1.8)
+    path = tmp_path / "wake.txt"
+    write_record(path, record)
+    assert run_post("wake_post.py", str(path)).returncode != 0
+
+
+def test_wake_post_adds_the_logic_power(tmp_path):
+    time = np.linspace(0, 36e-6, 72001)
+    path = tmp_path / "wake.txt"
+    record = wake_record(time, 0 * time)
+    record["isup"] = np.full_like(time, 2e-3)
+    write_record(path, record)
     report = tmp_path / "power.txt"
     report.write_text("power_w = 1.8e-4\n")
     found = figures(run_post("wake_post.py", str(path), extra=("--logic-power", str(report))).stdout)
@@ -232,29 +278,95 @@ def test_wake_post_fails_on_garbled_record():
     assert "wake_us" not in result.stdout
 
 
+FRAME = 65 / 49.92e6
+
+
+def staircase_record(levels_after_release, vout_levels, length=43e-6, release=0.2e-6, unmute=10.6e-6):
+    """Pins change at the given times; the output follows each code one frame after its pin change."""
+    time = np.linspace(0, length, 172001)
+    frame_starts = 0.24e-6 + FRAME * np.arange(40)
+    frame = np.zeros_like(time)
+    for begin in frame_starts:
+        frame[(time >= begin) & (time < begin + 20e-9)] = 1.8
+    coarse = np.zeros_like(time)
+    fine = np.zeros_like(time)
+    vout = np.zeros_like(time)
+    for (change, code_c, code_f), level in zip(levels_after_release, vout_levels):
+        coarse[time >= change] = code_c
+        fine[time >= change] = code_f
+        arrival = frame_starts[(frame_starts > change) & (frame_starts > unmute + 10e-9)][0]
+        vout[time >= arrival] = level
+    return {"time": time, "vout": vout, "sump": np.full_like(time, 0.9), "sumn": np.full_like(time, 0.9),
+            "mc": coarse, "mf": fine, "pd": np.where(time < release, 1.8, 0.0),
+            "reset": np.where(time < unmute, 1.8, 0.0), "frame": frame}
+
+
 def test_function_post_on_a_known_staircase(tmp_path):
-    time = np.linspace(0, 36e-6, 72001)
-    pd = np.where(time < 0.2e-6, 1.8, 0.0)
-    coarse = np.where(time < 20e-6, 24, np.where(time < 28e-6, 16, 8)).astype(float)
-    fine = np.where(time < 28e-6, 16, 24).astype(float)
-    vout = np.where(time < 20.5e-6, 0.72 * 1.01, np.where(time < 28.5e-6, 0.0036, -0.63 * 0.99))
-    sump = 0.9 + np.where((time > 5e-6) & (time < 5.1e-6), 0.25, 0.0)
-    sumn = 0.9 - np.where((time > 7e-6) & (time < 7.1e-6), 0.1, 0.0)
+    record = staircase_record([(0, 24, 16), (21.2e-6, 16, 16), (31.6e-6, 8, 24)],
+                              [0.72 * 1.01, 0.0036, -0.63 * 0.99])
+    record["sump"][(record["time"] > 5e-6) & (record["time"] < 5.1e-6)] += 0.25
+    record["sumn"][(record["time"] > 7e-6) & (record["time"] < 7.1e-6)] -= 0.1
     path = tmp_path / "function.txt"
-    write_record(path, {"time": time, "vout": vout, "sump": sump, "sumn": sumn,
-                        "mc": coarse, "mf": fine, "pd": pd})
+    write_record(path, record)
     result = run_post("function_post.py", str(path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["gain_error_pct"] == pytest.approx(1.0, abs=1e-3)
     assert found["error_pct"] == pytest.approx(0.5, abs=1e-3)
+    assert found["window_drift_pct"] == pytest.approx(0.0, abs=1e-3)
     assert found["sum_excursion_mv"] == pytest.approx(250, abs=1)
 
 
-def test_function_post_needs_the_gain_level(tmp_path):
-    time = np.linspace(0, 20e-6, 4001)
+def test_function_post_prints_a_window_still_moving(tmp_path):
+    record = staircase_record([(0, 24, 16), (21.2e-6, 16, 16), (31.6e-6, 8, 24)], [0.72, 0.0, -0.63])
+    time = record["time"]
+    ramp = (time > 15e-6) & (time < 22.37e-6)
+    record["vout"][ramp] += 0.0144 * (time[ramp] - 15e-6) / 7.37e-6
     path = tmp_path / "function.txt"
-    write_record(path, {"time": time, "vout": 0 * time, "sump": 0 * time, "sumn": 0 * time,
-                        "mc": np.full_like(time, 16), "mf": np.full_like(time, 16),
-                        "pd": np.where(time < 1e-6, 1.8, 0.0)})
+    write_record(path, record)
+    found = figures(run_post("function_post.py", str(path)).stdout)
+    assert found["window_drift_pct"] > 0.1
+
+
+def test_function_post_fails_on_a_window_too_close_to_the_step(tmp_path):
+    record = staircase_record([(0, 24, 16), (17.5e-6, 16, 16), (31.6e-6, 8, 24)], [0.72, 0.0, -0.63])
+    path = tmp_path / "function.txt"
+    write_record(path, record)
+    result = run_post("function_post.py", str(path))
+    assert result.returncode != 0
+    assert "opens" in result.stderr
+
+
+def test_function_post_fails_when_reset_never_falls(tmp_path):
+    record = staircase_record([(0, 24, 16), (21.2e-6, 16, 16), (31.6e-6, 8, 24)], [0.72, 0.0, -0.63])
+    record["reset"][:] = 1.8
+    path = tmp_path / "function.txt"
+    write_record(path, record)
     assert run_post("function_post.py", str(path)).returncode != 0
+
+
+def test_function_post_needs_the_gain_level(tmp_path):
+    record = staircase_record([(0, 16, 16), (21.2e-6, 16, 16), (31.6e-6, 8, 24)], [0.0, 0.0, -0.63])
+    path = tmp_path / "function.txt"
+    write_record(path, record)
+    assert run_post("function_post.py", str(path)).returncode != 0
+    found = figures(run_post("function_post.py", str(path), extra=("--gain-level", "none")).stdout)
+    assert "gain_error_pct" not in found
+    assert found["error_pct"] == pytest.approx(0.63 / 1.44 * 100 - 43.75, abs=0.01)
+
+
+# Frame and code arrival
+
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert gm.crossings(time, value, 1.0) == pytest.approx([0.5])
+    assert gm.crossings(time, value, 1.0, rising=False) == pytest.approx([2.5])
+
+
+def test_code_arrival_waits_for_pins_and_reset_in_either_order():
+    starts = np.array([1e-6, 2e-6, 3e-6, 4e-6])
+    assert gm.code_arrival(starts, change=0.0, reset_fall=2e-6) == 3e-6
+    assert gm.code_arrival(starts, change=2.5e-6, reset_fall=1e-6) == 3e-6
+    with pytest.raises(gm.RecordError):
+        gm.code_arrival(starts, change=4.5e-6, reset_fall=1e-6)
