@@ -1,5 +1,7 @@
 Gostrel frame-edge timing of hold, elements and chopper
 
+* Edge timing needs ngspice's default tolerances, so only KLU is set here
+.option klu
 .include spice/gostrel_filter.spice
 .include spice/gostrel_triangle.spice
 .include spice/gostrel_channel.spice
@@ -27,7 +29,7 @@ Lreceiver receiver outn 2m
 save mclk vdd xchannel.hold xchannel.chop xchannel.xccca.holdb xchannel.xccca.holdd
 + xchannel.xccca.phase0 xchannel.xccca.phase1 xchannel.xcdac.platep0 xchannel.xcdac.platen0
 + xchannel.xcdac.platep32 xchannel.xcdac.platen32
-tran 0.05n 330n 0 0.05n uic
+tran 0.1n 330n uic
 
 * Thresholds from the supply
 let supply = v(vdd)[length(v(vdd)) - 1]
@@ -73,6 +75,9 @@ echo "lead_max_ns = $&lead_max_ns"
 echo "skew_ns = $&skew_ns"
 echo "chop_skew_ns = $&chop_skew_ns"
 echo "edge_ps = $&edge_ps"
+
+* Report the simulator's CPU time
+shell sh $ROOT/measure/cpu_time.sh
 quit
 .endc
 .end

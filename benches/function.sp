@@ -57,6 +57,9 @@ let frame = v(frame)
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt vout sump sumn mc mf pd reset frame
+
+* Report the simulator's CPU time
+shell sh $ROOT/measure/cpu_time.sh
 quit
 .endc
 .end

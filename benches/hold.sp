@@ -37,6 +37,9 @@ let sumn = v(xchannel.sumn)
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt vout sump sumn mc mf pd reset frame vdd
+
+* Report the simulator's CPU time
+shell sh $ROOT/measure/cpu_time.sh
 quit
 .endc
 .end

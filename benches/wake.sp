@@ -35,6 +35,9 @@ let reset = v(xchannel.reset)
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt vout outp outn isup pd reset
+
+* Report the simulator's CPU time
+shell sh $ROOT/measure/cpu_time.sh
 quit
 .endc
 .end
