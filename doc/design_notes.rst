@@ -42,6 +42,27 @@ Whole channel too slow for CI
    mismatch), which leaves about 910 MOSFETs. The staircase keeps the three levels of its
    row, and the +FS and -FS levels moved to ``make full-scale``.
 
+Element delay in every element
+   The first cut's CDAC gave each of its 64 elements its own slow delay stage, so 512
+   of the channel's 828 MOSFETs were element drivers, and the logic and CDAC alone set
+   about 41 accepted time points per MCLK cycle. The designed 1 to 3 ns now sits once,
+   in ``gostrel_clock``, on the clock of the logic's element and chop registers. The
+   hold register stays on the undelayed clock, so hold still opens first, and each
+   element keeps only its two plate drivers (256 MOSFETs). ``frame_timing`` judges
+   the lead of every element and chopper edge over the hold at every corner.
+
+Register clock delay costs time on the falling edge
+   A symmetric long-channel inverter in the clock delay switched slowly on the MCLK
+   falling edge, which no register uses, and the crowbar of the next stage held the
+   time step down. A short pull-up with a long pull-down cut the Newton iterations of a
+   1 us slice at tt from 10,393 to 8,323.
+
+Loose whole-channel tolerances misplace fast edges
+   With the whole-channel options (``benches/channel_speed.inc``) the frame timing
+   moved the chopper edges by up to 0.7 ns and widened the plate edges from 77 to
+   183 ps. ``frame_timing`` therefore runs at ngspice's default tolerances with a
+   0.1 ns step cap, and agrees with a 0.05 ns run within 0.05 ns.
+
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
    code from ``v(vdd)``, but did not save that node, so the code vectors were empty.
