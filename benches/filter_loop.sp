@@ -5,489 +5,119 @@ Gostrel loop filter stability
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
 
+* Load the filter outputs with both comparators
+* Hold the triangle away from the crossing so that both comparators have decided,
+* as they have for most of each period, and the operating point has no
+* balanced high-gain node.
+.subckt comparator_load lfp lfn vcm vdd vss
+Ibiasa vdd iba 10u
+Ibiasb vdd ibb 10u
+Vtrip trip vcm 0.1
+Vtrin vcm trin 0.1
+Xcmpa lfp lfn trip trin pwma iba vdd vss gostrel_comparator
+Xcmpb lfn lfp trip trin pwmb ibb vdd vss gostrel_comparator
+Cwire_lfp lfp vss 60f
+Cwire_lfn lfn vss 60f
+.ends comparator_load
+
+* Break the loops on copies of the product's filter network
+* Each copy holds both amplifiers. The CCCA and bridge ends of the resistors are
+* held at VCM, as the held CCCA output and the bridge switches are low impedance
+* at the amplifier crossovers.
+
 * Inject a voltage at the first integrator inputs
-Iba vdd iba 10u
-Xa aap aan oap oan iba vcm vdd 0 gostrel_opamp
+Ib1a vdd ib1a 10u
+Ib2a vdd ib2a 10u
+Xneta vcm vcm vcm vcm sap san oap oan s2ap s2an lfap lfan 0 vdd 0 gostrel_filter_network
+Xamp1a aap aan oap oan ib1a vcm vdd 0 gostrel_opamp
+Xamp2a s2ap s2an lfap lfan ib2a vcm vdd 0 gostrel_opamp
+Xloada lfap lfan vcm vdd 0 comparator_load
 Vinjap sap aap dc 0 ac -0.5
 Vinjan san aan dc 0 ac 0.5
-XRinap0 vcm Rinap_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinap1 Rinap_1 Rinap_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinap2 Rinap_2 Rinap_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinap3 Rinap_3 Rinap_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinap4 Rinap_4 sap 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinan0 vcm Rinan_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinan1 Rinan_1 Rinan_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinan2 Rinan_2 Rinan_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinan3 Rinan_3 Rinan_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinan4 Rinan_4 san 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap0 vcm Rfbap_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap1 Rfbap_1 Rfbap_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap2 Rfbap_2 Rfbap_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap3 Rfbap_3 Rfbap_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap4 Rfbap_4 Rfbap_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap5 Rfbap_5 Rfbap_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap6 Rfbap_6 Rfbap_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbap7 Rfbap_7 sap 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban0 vcm Rfban_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban1 Rfban_1 Rfban_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban2 Rfban_2 Rfban_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban3 Rfban_3 Rfban_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban4 Rfban_4 Rfban_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban5 Rfban_5 Rfban_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban6 Rfban_6 Rfban_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfban7 Rfban_7 san 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XC1ap sap oan sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-XC1an san oap sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-Cwireap sap 0 40f
-Cwirean san 0 40f
-XRloadap0 oap Rloadap_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap1 Rloadap_1 Rloadap_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap2 Rloadap_2 Rloadap_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap3 Rloadap_3 Rloadap_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap4 Rloadap_4 Rloadap_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap5 Rloadap_5 Rloadap_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap6 Rloadap_6 Rloadap_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap7 Rloadap_7 Rloadap_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap8 Rloadap_8 Rloadap_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadap9 Rloadap_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan0 oan Rloadan_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan1 Rloadan_1 Rloadan_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan2 Rloadan_2 Rloadan_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan3 Rloadan_3 Rloadan_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan4 Rloadan_4 Rloadan_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan5 Rloadan_5 Rloadan_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan6 Rloadan_6 Rloadan_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan7 Rloadan_7 Rloadan_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan8 Rloadan_8 Rloadan_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadan9 Rloadan_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCloadap0 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadap1 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadap2 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadap3 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadap4 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadap5 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadap6 oap vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan0 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan1 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan2 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan3 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan4 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan5 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadan6 oan vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * Inject a current at the first integrator inputs
-Ibai vdd ibai 10u
-Xai aaip aain oaip oain ibai vcm vdd 0 gostrel_opamp
+Ib1ai vdd ib1ai 10u
+Ib2ai vdd ib2ai 10u
+Xnetai vcm vcm vcm vcm saip sain oaip oain s2aip s2ain lfaip lfain 0 vdd 0 gostrel_filter_network
+Xamp1ai aaip aain oaip oain ib1ai vcm vdd 0 gostrel_opamp
+Xamp2ai s2aip s2ain lfaip lfain ib2ai vcm vdd 0 gostrel_opamp
+Xloadai lfaip lfain vcm vdd 0 comparator_load
 Vyaip saip jaip 0
 Vyain sain jain 0
 Vxaip jaip aaip 0
 Vxain jain aain 0
 Iinjaip 0 jaip dc 0 ac 0.5
 Iinjain 0 jain dc 0 ac -0.5
-XRinaip0 vcm Rinaip_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaip1 Rinaip_1 Rinaip_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaip2 Rinaip_2 Rinaip_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaip3 Rinaip_3 Rinaip_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaip4 Rinaip_4 saip 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinain0 vcm Rinain_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinain1 Rinain_1 Rinain_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinain2 Rinain_2 Rinain_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinain3 Rinain_3 Rinain_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinain4 Rinain_4 sain 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip0 vcm Rfbaip_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip1 Rfbaip_1 Rfbaip_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip2 Rfbaip_2 Rfbaip_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip3 Rfbaip_3 Rfbaip_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip4 Rfbaip_4 Rfbaip_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip5 Rfbaip_5 Rfbaip_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip6 Rfbaip_6 Rfbaip_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaip7 Rfbaip_7 saip 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain0 vcm Rfbain_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain1 Rfbain_1 Rfbain_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain2 Rfbain_2 Rfbain_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain3 Rfbain_3 Rfbain_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain4 Rfbain_4 Rfbain_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain5 Rfbain_5 Rfbain_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain6 Rfbain_6 Rfbain_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbain7 Rfbain_7 sain 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XC1aip saip oain sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-XC1ain sain oaip sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-Cwireaip saip 0 40f
-Cwireain sain 0 40f
-XRloadaip0 oaip Rloadaip_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip1 Rloadaip_1 Rloadaip_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip2 Rloadaip_2 Rloadaip_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip3 Rloadaip_3 Rloadaip_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip4 Rloadaip_4 Rloadaip_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip5 Rloadaip_5 Rloadaip_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip6 Rloadaip_6 Rloadaip_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip7 Rloadaip_7 Rloadaip_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip8 Rloadaip_8 Rloadaip_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaip9 Rloadaip_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain0 oain Rloadain_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain1 Rloadain_1 Rloadain_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain2 Rloadain_2 Rloadain_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain3 Rloadain_3 Rloadain_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain4 Rloadain_4 Rloadain_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain5 Rloadain_5 Rloadain_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain6 Rloadain_6 Rloadain_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain7 Rloadain_7 Rloadain_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain8 Rloadain_8 Rloadain_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadain9 Rloadain_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCloadaip0 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaip1 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaip2 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaip3 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaip4 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaip5 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaip6 oaip vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain0 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain1 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain2 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain3 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain4 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain5 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadain6 oain vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * Drive the first integrator outputs in common mode, loop closed
-Ibac vdd ibac 10u
-Xac sacp sacn oacp oacn ibac vcm vdd 0 gostrel_opamp
+Ib1ac vdd ib1ac 10u
+Ib2ac vdd ib2ac 10u
+Xnetac vcm vcm vcm vcm sacp sacn oacp oacn s2acp s2acn lfacp lfacn 0 vdd 0 gostrel_filter_network
+Xamp1ac sacp sacn oacp oacn ib1ac vcm vdd 0 gostrel_opamp
+Xamp2ac s2acp s2acn lfacp lfacn ib2ac vcm vdd 0 gostrel_opamp
+Xloadac lfacp lfacn vcm vdd 0 comparator_load
 Icmacp 0 oacp dc 0 ac 0.5
 Icmacn 0 oacn dc 0 ac 0.5
-XRinacp0 vcm Rinacp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacp1 Rinacp_1 Rinacp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacp2 Rinacp_2 Rinacp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacp3 Rinacp_3 Rinacp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacp4 Rinacp_4 sacp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacn0 vcm Rinacn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacn1 Rinacn_1 Rinacn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacn2 Rinacn_2 Rinacn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacn3 Rinacn_3 Rinacn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinacn4 Rinacn_4 sacn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp0 vcm Rfbacp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp1 Rfbacp_1 Rfbacp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp2 Rfbacp_2 Rfbacp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp3 Rfbacp_3 Rfbacp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp4 Rfbacp_4 Rfbacp_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp5 Rfbacp_5 Rfbacp_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp6 Rfbacp_6 Rfbacp_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacp7 Rfbacp_7 sacp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn0 vcm Rfbacn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn1 Rfbacn_1 Rfbacn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn2 Rfbacn_2 Rfbacn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn3 Rfbacn_3 Rfbacn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn4 Rfbacn_4 Rfbacn_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn5 Rfbacn_5 Rfbacn_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn6 Rfbacn_6 Rfbacn_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbacn7 Rfbacn_7 sacn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XC1acp sacp oacn sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-XC1acn sacn oacp sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-Cwireacp sacp 0 40f
-Cwireacn sacn 0 40f
-XRloadacp0 oacp Rloadacp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp1 Rloadacp_1 Rloadacp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp2 Rloadacp_2 Rloadacp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp3 Rloadacp_3 Rloadacp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp4 Rloadacp_4 Rloadacp_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp5 Rloadacp_5 Rloadacp_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp6 Rloadacp_6 Rloadacp_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp7 Rloadacp_7 Rloadacp_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp8 Rloadacp_8 Rloadacp_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacp9 Rloadacp_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn0 oacn Rloadacn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn1 Rloadacn_1 Rloadacn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn2 Rloadacn_2 Rloadacn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn3 Rloadacn_3 Rloadacn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn4 Rloadacn_4 Rloadacn_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn5 Rloadacn_5 Rloadacn_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn6 Rloadacn_6 Rloadacn_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn7 Rloadacn_7 Rloadacn_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn8 Rloadacn_8 Rloadacn_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadacn9 Rloadacn_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCloadacp0 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacp1 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacp2 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacp3 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacp4 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacp5 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacp6 oacp vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn0 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn1 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn2 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn3 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn4 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn5 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadacn6 oacn vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
 
 * Drive the first integrator outputs in common mode, loop with its control node grounded for AC
-Ibao vdd ibao 10u
-Xao saop saon oaop oaon ibao vcm vdd 0 gostrel_opamp
+Ib1ao vdd ib1ao 10u
+Ib2ao vdd ib2ao 10u
+Xnetao vcm vcm vcm vcm saop saon oaop oaon s2aop s2aon lfaop lfaon 0 vdd 0 gostrel_filter_network
+Xamp1ao saop saon oaop oaon ib1ao vcm vdd 0 gostrel_opamp
+Xamp2ao s2aop s2aon lfaop lfaon ib2ao vcm vdd 0 gostrel_opamp
+Xloadao lfaop lfaon vcm vdd 0 comparator_load
 Icmaop 0 oaop dc 0 ac 0.5
 Icmaon 0 oaon dc 0 ac 0.5
-Ckillao xao.cmc vdd 1
-XRinaop0 vcm Rinaop_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaop1 Rinaop_1 Rinaop_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaop2 Rinaop_2 Rinaop_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaop3 Rinaop_3 Rinaop_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaop4 Rinaop_4 saop 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaon0 vcm Rinaon_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaon1 Rinaon_1 Rinaon_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaon2 Rinaon_2 Rinaon_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaon3 Rinaon_3 Rinaon_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRinaon4 Rinaon_4 saon 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop0 vcm Rfbaop_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop1 Rfbaop_1 Rfbaop_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop2 Rfbaop_2 Rfbaop_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop3 Rfbaop_3 Rfbaop_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop4 Rfbaop_4 Rfbaop_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop5 Rfbaop_5 Rfbaop_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop6 Rfbaop_6 Rfbaop_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaop7 Rfbaop_7 saop 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon0 vcm Rfbaon_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon1 Rfbaon_1 Rfbaon_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon2 Rfbaon_2 Rfbaon_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon3 Rfbaon_3 Rfbaon_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon4 Rfbaon_4 Rfbaon_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon5 Rfbaon_5 Rfbaon_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon6 Rfbaon_6 Rfbaon_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRfbaon7 Rfbaon_7 saon 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XC1aop saop oaon sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-XC1aon saon oaop sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5
-Cwireaop saop 0 40f
-Cwireaon saon 0 40f
-XRloadaop0 oaop Rloadaop_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop1 Rloadaop_1 Rloadaop_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop2 Rloadaop_2 Rloadaop_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop3 Rloadaop_3 Rloadaop_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop4 Rloadaop_4 Rloadaop_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop5 Rloadaop_5 Rloadaop_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop6 Rloadaop_6 Rloadaop_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop7 Rloadaop_7 Rloadaop_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop8 Rloadaop_8 Rloadaop_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaop9 Rloadaop_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon0 oaon Rloadaon_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon1 Rloadaon_1 Rloadaon_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon2 Rloadaon_2 Rloadaon_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon3 Rloadaon_3 Rloadaon_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon4 Rloadaon_4 Rloadaon_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon5 Rloadaon_5 Rloadaon_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon6 Rloadaon_6 Rloadaon_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon7 Rloadaon_7 Rloadaon_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon8 Rloadaon_8 Rloadaon_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRloadaon9 Rloadaon_9 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCloadaop0 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaop1 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaop2 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaop3 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaop4 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaop5 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaop6 oaop vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon0 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon1 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon2 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon3 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon4 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon5 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCloadaon6 oaon vcm sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+Ckillao xamp1ao.cmc vdd 1
 
 * Inject a voltage at the second integrator inputs
-Ibb vdd ibb 10u
-Xb abp abn obp obn ibb vcm vdd 0 gostrel_opamp
+Ib1b vdd ib1b 10u
+Ib2b vdd ib2b 10u
+Xnetb vcm vcm vcm vcm s1bp s1bn o1bp o1bn sbp sbn obp obn 0 vdd 0 gostrel_filter_network
+Xamp1b s1bp s1bn o1bp o1bn ib1b vcm vdd 0 gostrel_opamp
+Xamp2b abp abn obp obn ib2b vcm vdd 0 gostrel_opamp
+Xloadb obp obn vcm vdd 0 comparator_load
 Vinjbp sbp abp dc 0 ac -0.5
 Vinjbn sbn abn dc 0 ac 0.5
-XR2bp0 vcm R2bp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp1 R2bp_1 R2bp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp2 R2bp_2 R2bp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp3 R2bp_3 R2bp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp4 R2bp_4 R2bp_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp5 R2bp_5 R2bp_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp6 R2bp_6 R2bp_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp7 R2bp_7 R2bp_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp8 R2bp_8 R2bp_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bp9 R2bp_9 sbp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn0 vcm R2bn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn1 R2bn_1 R2bn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn2 R2bn_2 R2bn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn3 R2bn_3 R2bn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn4 R2bn_4 R2bn_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn5 R2bn_5 R2bn_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn6 R2bn_6 R2bn_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn7 R2bn_7 R2bn_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn8 R2bn_8 R2bn_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bn9 R2bn_9 sbn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCffbp0 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbp1 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbp2 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbp3 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbp4 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbp5 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbp6 vcm sbp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn0 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn1 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn2 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn3 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn4 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn5 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbn6 vcm sbn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bp0 sbp obn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bp1 sbp obn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bn0 sbn obp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bn1 sbn obp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-Cwirebp sbp 0 40f
-Cwirebn sbn 0 40f
-XCloadbp obp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCloadbn obn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Inject a current at the second integrator inputs
-Ibbi vdd ibbi 10u
-Xbi abip abin obip obin ibbi vcm vdd 0 gostrel_opamp
+Ib1bi vdd ib1bi 10u
+Ib2bi vdd ib2bi 10u
+Xnetbi vcm vcm vcm vcm s1bip s1bin o1bip o1bin sbip sbin obip obin 0 vdd 0 gostrel_filter_network
+Xamp1bi s1bip s1bin o1bip o1bin ib1bi vcm vdd 0 gostrel_opamp
+Xamp2bi abip abin obip obin ib2bi vcm vdd 0 gostrel_opamp
+Xloadbi obip obin vcm vdd 0 comparator_load
 Vybip sbip jbip 0
 Vybin sbin jbin 0
 Vxbip jbip abip 0
 Vxbin jbin abin 0
 Iinjbip 0 jbip dc 0 ac 0.5
 Iinjbin 0 jbin dc 0 ac -0.5
-XR2bip0 vcm R2bip_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip1 R2bip_1 R2bip_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip2 R2bip_2 R2bip_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip3 R2bip_3 R2bip_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip4 R2bip_4 R2bip_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip5 R2bip_5 R2bip_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip6 R2bip_6 R2bip_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip7 R2bip_7 R2bip_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip8 R2bip_8 R2bip_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bip9 R2bip_9 sbip 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin0 vcm R2bin_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin1 R2bin_1 R2bin_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin2 R2bin_2 R2bin_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin3 R2bin_3 R2bin_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin4 R2bin_4 R2bin_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin5 R2bin_5 R2bin_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin6 R2bin_6 R2bin_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin7 R2bin_7 R2bin_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin8 R2bin_8 R2bin_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bin9 R2bin_9 sbin 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCffbip0 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbip1 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbip2 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbip3 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbip4 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbip5 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbip6 vcm sbip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin0 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin1 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin2 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin3 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin4 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin5 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbin6 vcm sbin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bip0 sbip obin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bip1 sbip obin sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bin0 sbin obip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bin1 sbin obip sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-Cwirebip sbip 0 40f
-Cwirebin sbin 0 40f
-XCloadbip obip 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCloadbin obin 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Drive the second integrator outputs in common mode, loop closed
-Ibbc vdd ibbc 10u
-Xbc sbcp sbcn obcp obcn ibbc vcm vdd 0 gostrel_opamp
+Ib1bc vdd ib1bc 10u
+Ib2bc vdd ib2bc 10u
+Xnetbc vcm vcm vcm vcm s1bcp s1bcn o1bcp o1bcn sbcp sbcn obcp obcn 0 vdd 0 gostrel_filter_network
+Xamp1bc s1bcp s1bcn o1bcp o1bcn ib1bc vcm vdd 0 gostrel_opamp
+Xamp2bc sbcp sbcn obcp obcn ib2bc vcm vdd 0 gostrel_opamp
+Xloadbc obcp obcn vcm vdd 0 comparator_load
 Icmbcp 0 obcp dc 0 ac 0.5
 Icmbcn 0 obcn dc 0 ac 0.5
-XR2bcp0 vcm R2bcp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp1 R2bcp_1 R2bcp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp2 R2bcp_2 R2bcp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp3 R2bcp_3 R2bcp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp4 R2bcp_4 R2bcp_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp5 R2bcp_5 R2bcp_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp6 R2bcp_6 R2bcp_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp7 R2bcp_7 R2bcp_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp8 R2bcp_8 R2bcp_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcp9 R2bcp_9 sbcp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn0 vcm R2bcn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn1 R2bcn_1 R2bcn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn2 R2bcn_2 R2bcn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn3 R2bcn_3 R2bcn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn4 R2bcn_4 R2bcn_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn5 R2bcn_5 R2bcn_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn6 R2bcn_6 R2bcn_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn7 R2bcn_7 R2bcn_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn8 R2bcn_8 R2bcn_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bcn9 R2bcn_9 sbcn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCffbcp0 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcp1 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcp2 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcp3 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcp4 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcp5 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcp6 vcm sbcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn0 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn1 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn2 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn3 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn4 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn5 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbcn6 vcm sbcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bcp0 sbcp obcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bcp1 sbcp obcn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bcn0 sbcn obcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bcn1 sbcn obcp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-Cwirebcp sbcp 0 40f
-Cwirebcn sbcn 0 40f
-XCloadbcp obcp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCloadbcn obcn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * Drive the second integrator outputs in common mode, loop with its control node grounded for AC
-Ibbo vdd ibbo 10u
-Xbo sbop sbon obop obon ibbo vcm vdd 0 gostrel_opamp
+Ib1bo vdd ib1bo 10u
+Ib2bo vdd ib2bo 10u
+Xnetbo vcm vcm vcm vcm s1bop s1bon o1bop o1bon sbop sbon obop obon 0 vdd 0 gostrel_filter_network
+Xamp1bo s1bop s1bon o1bop o1bon ib1bo vcm vdd 0 gostrel_opamp
+Xamp2bo sbop sbon obop obon ib2bo vcm vdd 0 gostrel_opamp
+Xloadbo obop obon vcm vdd 0 comparator_load
 Icmbop 0 obop dc 0 ac 0.5
 Icmbon 0 obon dc 0 ac 0.5
-Ckillbo xbo.cmc vdd 1
-XR2bop0 vcm R2bop_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop1 R2bop_1 R2bop_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop2 R2bop_2 R2bop_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop3 R2bop_3 R2bop_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop4 R2bop_4 R2bop_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop5 R2bop_5 R2bop_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop6 R2bop_6 R2bop_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop7 R2bop_7 R2bop_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop8 R2bop_8 R2bop_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bop9 R2bop_9 sbop 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon0 vcm R2bon_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon1 R2bon_1 R2bon_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon2 R2bon_2 R2bon_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon3 R2bon_3 R2bon_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon4 R2bon_4 R2bon_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon5 R2bon_5 R2bon_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon6 R2bon_6 R2bon_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon7 R2bon_7 R2bon_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon8 R2bon_8 R2bon_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XR2bon9 R2bon_9 sbon 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCffbop0 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbop1 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbop2 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbop3 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbop4 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbop5 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbop6 vcm sbop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon0 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon1 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon2 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon3 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon4 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon5 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XCffbon6 vcm sbon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bop0 sbop obon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bop1 sbop obon sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bon0 sbon obop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-XC2bon1 sbon obop sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
-Cwirebop sbop 0 40f
-Cwirebon sbon 0 40f
-XCloadbop obop 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCloadbon obon 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+Ckillbo xamp2bo.cmc vdd 1
 
 * Inject a voltage at the triangle integrator inputs
+* The triangle is one subcircuit with its amplifier inside, so its loop is broken
+* on hand copies of its network. Keep them in step with the triangle.
 Ibc vdd ibc 10u
 Xc acp acn ocp ocn ibc vcm vdd 0 gostrel_opamp
 Vinjcp scp acp dc 0 ac -0.5
@@ -720,6 +350,7 @@ XRhcon19 Rhcon_19 ocop 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
 Ibf1 vdd ibf1 10u
 Ibf2 vdd ibf2 10u
 Xfilter vcm vcm fbp fbn lfp lfn 0 ibf1 ibf2 vcm vdd 0 gostrel_filter
+Xloadf lfp lfn vcm vdd 0 comparator_load
 Epwmp pwmp vcm lfp lfn 1
 Epwmn pwmn vcm lfn lfp 1
 Vclassdp fbp pwmp dc 0 ac 0.5
@@ -728,6 +359,24 @@ Vclassdn fbn pwmn dc 0 ac -0.5
 .ac dec 40 10k 1g
 
 .control
+
+* Check that every amplifier output sits at VCM
+* An amplifier with no DC feedback here that sat on a rail would still print a
+* loop gain, from a wrong operating point.
+op
+let worst_dc_mv = 0
+foreach node oap oan lfap lfan oaip oain lfaip lfain oacp oacn lfacp lfacn oaop oaon lfaop lfaon o1bp o1bn obp obn o1bip o1bin obip obin o1bcp o1bcn obcp obcn o1bop o1bon obop obon ocp ocn ocip ocin occp occn ocop ocon lfp lfn
+  let deviation = 1000 * abs(v($node) - v(vcm))
+  if deviation > worst_dc_mv
+    let worst_dc_mv = deviation
+  end
+end
+echo "worst_dc_mv = $&worst_dc_mv"
+if worst_dc_mv > 50
+  echo "error: an amplifier output is more than 50 mV from VCM"
+  quit 1
+end
+
 run
 
 * Combine both injections into each differential loop gain

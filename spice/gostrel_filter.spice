@@ -1,5 +1,5 @@
 * Gostrel loop filter
-.subckt gostrel_filter inp inn fbp fbn lfp lfn reset ib1 ib2 vcm vdd vss
+.subckt gostrel_filter_network inp inn fbp fbn s1p s1n o1p o1n s2p s2n lfp lfn reset vdd vss
 
 * Reset buffer
 XMrbp rstb reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -41,7 +41,6 @@ Cwire_s1p s1p vss 40f $ estimated wire load of the resistor rows
 Cwire_s1n s1n vss 40f $ estimated wire load of the resistor rows
 
 * First integrator
-Xamp1 s1p s1n o1p o1n ib1 vcm vdd vss gostrel_opamp
 XC1p s1p o1n sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ sets the loop crossover with R_fb
 XC1n s1n o1p sky130_fd_pr__cap_mim_m3_1 w=44.5 l=44.5 $ sets the loop crossover with R_fb
 XS1pn s1p rst o1n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset short across C1
@@ -88,7 +87,6 @@ XCffn3 o1n s2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF, Cff over
 XCffn4 o1n s2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF, Cff over C2 sets the crossover
 XCffn5 o1n s2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF, Cff over C2 sets the crossover
 XCffn6 o1n s2n sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF, Cff over C2 sets the crossover
-Xamp2 s2p s2n lfp lfn ib2 vcm vdd vss gostrel_opamp
 XC2p0 s2p lfn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF
 XC2p1 s2p lfn sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF
 XC2n0 s2n lfp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ unit of 0.2 pF
@@ -97,5 +95,16 @@ XS2pn s2p rst lfn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 XS2pp s2p rstb lfn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset short across C2
 XS2nn s2n rst lfp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset short across C2
 XS2np s2n rstb lfp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset short across C2
+
+.ends gostrel_filter_network
+
+.subckt gostrel_filter inp inn fbp fbn lfp lfn reset ib1 ib2 vcm vdd vss
+
+* Passive network and switches
+Xnetwork inp inn fbp fbn s1p s1n o1p o1n s2p s2n lfp lfn reset vdd vss gostrel_filter_network
+
+* Integrator amplifiers
+Xamp1 s1p s1n o1p o1n ib1 vcm vdd vss gostrel_opamp
+Xamp2 s2p s2n lfp lfn ib2 vcm vdd vss gostrel_opamp
 
 .ends gostrel_filter
