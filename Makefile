@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac test signoff check demo full-scale lint clean
+.PHONY: all logic cdac test signoff check demo full-scale mismatch crossed-corners lint clean
 
 all: logic cdac
 
@@ -46,6 +46,14 @@ demo: all
 # Whole channel at +FS and -FS, too long for CI
 full-scale: all
 	signoff sim signoff/gostrel.toml function_full_scale --corner tt
+
+# Block benches under mismatch, 30 fixed-seed samples, too long for CI
+mismatch: all
+	tclsh scripts/mismatch.tcl
+
+# Block benches at the crossed corners, too long for CI
+crossed-corners: all
+	tclsh scripts/crossed_corners.tcl
 
 clean:
 	rm -rf build
