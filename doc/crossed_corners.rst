@@ -306,7 +306,21 @@ ff_hot_high_rc, while filter_loop keeps more than 74 deg of phase margin at both
 bridge's dead times fall to 0.97 ns and 1.00 ns at ff_cold_1v98, where every gate
 edge is fastest, and stay positive.
 
-The comparator's full-scale fall is slowest at sf_cold (5.9 ns against 8 ns), about
-twice its value at the sign-off corners. The same delay has a standard deviation of
-1.3 to 1.5 ns over 30 mismatch samples at tt, so sf_cold with mismatch is the case to
-watch.
+The comparator's full-scale fall is slowest at sf_cold (5.9 ns against 8 ns), more
+than twice its 2.5 ns at tt. Under mismatch the comparator fails there. Run the 30
+samples with::
+
+    make crossed-corners
+    tclsh scripts/mismatch.tcl --config build/crossed_corners/gostrel.toml --corner sf_cold --bench comparator_delay
+
+At sf_cold the measure finds no output edge for one of the full-scale crossings in 15
+of the 30 samples, and 11 of the other 15 take longer than 8 ns to rise (up to
+16.1 ns). At tt the same 30 samples all hold, with a worst rise of 7.7 ns. The
+delays turn into an input offset of up to about 270 mV at full scale against about
+30 mV at idle, and the margin between full scale (0.4 VDD) and the triangle's peak
+(0.5 VDD) is only 162 mV at 1.62 V. A 10 mV threshold shift in one device of the
+gain stage (XMOA, XMOB or XMOT) moves the full-scale threshold by 95 to 130 mV at
+sf_cold and by 10 to 15 mV at idle, so at full scale the input stage gives the gain
+stage almost no gain. Doubling the gain stage's W and L, or tripling the fold
+mirrors' W, left that ratio as it was and slowed the comparator, so the comparator
+is unchanged and the case stays open.

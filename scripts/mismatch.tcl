@@ -7,8 +7,28 @@ cd $root
 # Run at most two simulations at a time unless JOBS says otherwise
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
 
+# Read the options: another base configuration, corner or bench list
+set base signoff/gostrel.toml
+set corner tt
+set only {}
+set simulate 1
+set arguments $argv
+while {[llength $arguments] > 0} {
+    set arguments [lassign $arguments option]
+    switch -- $option {
+        --config { set arguments [lassign $arguments base] }
+        --corner { set arguments [lassign $arguments corner] }
+        --bench { set arguments [lassign $arguments bench]; lappend only $bench }
+        --report { set simulate 0 }
+        default {
+            puts stderr "usage: mismatch.tcl ?--config FILE? ?--corner NAME? ?--bench NAME ...? ?--report?"
+            exit 2
+        }
+    }
+}
+
 set samples 30
-set work build/mismatch
+set work build/mismatch/$corner
 set config $work/gostrel.toml
 set output $work/run
 set summary $work/summary.txt
@@ -21,12 +41,20 @@ set figures {
     {bias_startup_mismatch bias_start.start_us {} 5 us}
 }
 set benches {ccca_offset comparator_delay bias_start}
+if {[llength $only] > 0} {
+    set benches $only
+    set kept {}
+    foreach figure $figures {
+        if {[lindex [split [lindex $figure 1] .] 0] in $only} { lappend kept $figure }
+    }
+    set figures $kept
+}
 
 # Write a scratch configuration with a mismatch row for each figure
 # The project's configuration runs these benches at the corners only, so the
 # sweep adds its own rows to a copy under build/.
 file mkdir $work
-set source [open signoff/gostrel.toml]
+set source [open $base]
 set text [read $source]
 close $source
 append text "\n# Mismatch rows of the sweep, scratch copy\n"
@@ -41,26 +69,43 @@ set target [open $config w]
 puts -nonewline $target $text
 close $target
 
-# Run the samples, two simulations at a time
-puts "mismatch: $samples samples of $benches at tt"
-set status [catch {
-    exec signoff sim $config {*}$benches --corner tt --samples $samples -j $jobs --out $output >@ stdout 2>@ stderr
-} message]
-if {$status} {
-    puts "mismatch: signoff sim ended with an error: $message"
-}
-
-# Collect each row's samples
-array set values {}
-set csv [open $output/spec/values.csv]
-gets $csv
-while {[gets $csv line] >= 0} {
-    lassign [split $line ,] row where value
-    if {[regexp {sample (\d+)} $where -> index]} {
-        lappend values($row) [list $index $value]
+# Run the samples, two simulations at a time, unless --report asks for the last runs
+if {$simulate} {
+    puts "mismatch: $samples samples of $benches at $corner"
+    if {[catch {
+        exec signoff sim $config {*}$benches --corner $corner --samples $samples -j $jobs --out $output >@ stdout 2>@ stderr
+    } message]} {
+        puts "mismatch: signoff sim ended with an error: $message"
     }
 }
-close $csv
+
+# Read one figure from a run's log, the last value printed under its name
+proc figure {log name} {
+    if {![file exists $log]} { return "" }
+    set file [open $log]
+    set value ""
+    while {[gets $file line] >= 0} {
+        if {[regexp "^$name = (\\S+)\$" $line -> number] && [string is double -strict $number]} {
+            set value $number
+        }
+    }
+    close $file
+    return $value
+}
+
+# Collect each figure's samples from the run logs
+# The logs hold the samples that signoff leaves out of a row it could not measure.
+array set values {}
+foreach entry $figures {
+    lassign $entry row name
+    lassign [split $name .] bench quantity
+    for {set index 1} {$index <= $samples} {incr index} {
+        set value [figure $output/spec/$bench/${corner}_sample_$index/run.log $quantity]
+        if {$value ne ""} {
+            lappend values($row) [list $index $value]
+        }
+    }
+}
 
 # Summarise each figure and list every failing sample
 set failures 0
@@ -107,10 +152,16 @@ foreach figure $figures {
     puts $line
     puts $report $line
     if {$count < $samples} {
-        set missing "  [expr {$samples - $count}] of $samples samples gave no value"
+        set present {}
+        foreach pair $list { lappend present [lindex $pair 0] }
+        set absent {}
+        for {set index 1} {$index <= $samples} {incr index} {
+            if {$index ni $present} { lappend absent $index }
+        }
+        set missing "  no value, counted as failing, from samples [join $absent {, }]"
         puts $missing
         puts $report $missing
-        incr failures
+        incr failures [llength $absent]
     }
     foreach entry $failed {
         puts "  fails, $entry"
