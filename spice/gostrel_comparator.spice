@@ -33,12 +33,15 @@ XMFA2 suma folda vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 XMFB2 sumb foldb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the p-pair b side 1:1
 
 * Summing loads
-XMLA suma suma vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for 20 uA
-XMLB sumb sumb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for 20 uA
+* Use low-threshold diodes. A standard pfet diode needs about 1.26 V at sf and -20 C,
+* which puts the summing nodes near 0.36 V, leaves the n pair at a high common mode
+* in triode and cuts the input stage's gain at full scale to a tenth.
+XMLA suma suma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for 20 uA, low threshold keeps the n pairs saturated
+XMLB sumb sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for 20 uA, low threshold keeps the n pairs saturated
 
 * Gain stage
-XMOA gain suma vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the a sum
-XMOB turn sumb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the b sum
+XMOA gain suma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the a sum, matches XMLA
+XMOB turn sumb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of the b sum, matches XMLB
 XMOT turn turn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the b sum round
 XMOS gain turn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the b sum against the a sum
 
