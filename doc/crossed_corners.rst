@@ -82,7 +82,7 @@ the sweep yet, because it is being rewritten.
 Results
 -------
 
-The figures below are from the schematics of commit d3892d3, made with
+The figures below are from the schematics of commit 64b4e98, made with
 ``make crossed-corners``. The CCCA figures come from the CCCA netlist of that commit
 and must be run again when the CCCA changes.
 
@@ -162,43 +162,43 @@ and must be run again when the CCCA changes.
    * - comparator_delay
      - idle_rise_ns
      - <= 8 (budget)
-     - 1.78
-     - 2.019
-     - 2.043
-     - 2.335
-     - 2.05
-     - 2.142
-     - 2.205
+     - 1.476
+     - 1.53
+     - 1.619
+     - 2.082
+     - 1.802
+     - 1.295
+     - 1.763
    * - comparator_delay
      - idle_fall_ns
      - <= 8 (budget)
-     - 1.384
-     - 1.706
-     - 1.834
-     - 2.14
-     - 1.71
-     - 2.658
-     - 2.065
+     - 0.8781
+     - 1.194
+     - 1.255
+     - 1.745
+     - 1.152
+     - 2.215
+     - 1.722
    * - comparator_delay
      - full_rise_ns
      - <= 8 (comparator_full_scale_rise)
-     - 2.425
-     - 2.651
-     - 2.996
-     - 3.519
-     - 2.393
-     - 3.378
-     - 3.443
+     - 1.691
+     - 2.112
+     - 1.922
+     - 2.431
+     - 1.945
+     - 1.897
+     - 2.194
    * - comparator_delay
      - full_fall_ns
      - <= 8 (comparator_full_scale_fall)
-     - 1.986
-     - 2.502
-     - 2.414
-     - 3.183
-     - 1.887
-     - 5.939
-     - 3.028
+     - 1.252
+     - 1.509
+     - 1.512
+     - 2.02
+     - 1.014
+     - 2.479
+     - 2.006
    * - bridge_switch
      - ron_pa_ohm
      - <= 3 (budget)
@@ -296,8 +296,8 @@ of the ff_hot corner, so the low supply adds to the noise at 85 C. The row is al
 open for the ff_hot and ss_hot corners.
 
 The raw CCCA offset at ss_cold_1v98 (24.2 mV, against about 5 mV elsewhere) equals
-the figure of the ss_cold corner, which the design review (Review of the first cut)
-traces to ngspice's gmin on the summing-node junctions. It was not examined further
+the 24.2 mV that the design review (Review of the first cut) reports at the ss_cold
+corner and traces to ngspice's gmin on the summing-node junctions. It was not examined further
 here, and it means little until the bench runs with a smaller gmin.
 
 The budget misses are small and leave every row met. The amplifier's open-loop gain
@@ -306,21 +306,26 @@ ff_hot_high_rc, while filter_loop keeps more than 74 deg of phase margin at both
 bridge's dead times fall to 0.97 ns and 1.00 ns at ff_cold_1v98, where every gate
 edge is fastest, and stay positive.
 
-The comparator's full-scale fall is slowest at sf_cold (5.9 ns against 8 ns), more
-than twice its 2.5 ns at tt. Under mismatch the comparator fails there. Run the 30
-samples with::
+The comparator was changed after the first sweep, because it failed under mismatch
+at sf_cold. You can run the 30 samples of any crossing with::
 
     make crossed-corners
     tclsh scripts/mismatch.tcl --config build/crossed_corners/gostrel.toml --corner sf_cold --bench comparator_delay
 
-At sf_cold the measure finds no output edge for one of the full-scale crossings in 15
-of the 30 samples, and 11 of the other 15 take longer than 8 ns to rise (up to
-16.1 ns). At tt the same 30 samples all hold, with a worst rise of 7.7 ns. The
-delays turn into an input offset of up to about 270 mV at full scale against about
-30 mV at idle, and the margin between full scale (0.4 VDD) and the triangle's peak
-(0.5 VDD) is only 162 mV at 1.62 V. A 10 mV threshold shift in one device of the
-gain stage (XMOA, XMOB or XMOT) moves the full-scale threshold by 95 to 130 mV at
-sf_cold and by 10 to 15 mV at idle, so at full scale the input stage gives the gain
-stage almost no gain. Doubling the gain stage's W and L, or tripling the fold
-mirrors' W, left that ratio as it was and slowed the comparator, so the comparator
-is unchanged and the case stays open.
+With its summing-node diodes and gain-stage mirrors on standard pfets (commit
+d3892d3), the comparator's full-scale fall took 5.9 ns at sf_cold, more than twice
+its 2.5 ns at tt. Under mismatch at sf_cold the measure found no output edge for one
+of the full-scale crossings in 15 of the 30 samples, and 11 of the other 15 took
+longer than 8 ns to rise (up to 16.1 ns). The delays correspond to an input offset of
+up to about 270 mV at full scale, against a margin of 162 mV between full scale
+(0.4 VDD) and the triangle's peak (0.5 VDD) at 1.62 V. A standard pfet diode at 10 uA
+needs about 1.26 V there, so the summing nodes sat near 0.36 V and the n pair that
+must work at the high common mode ran in triode. The input stage's gain at full scale
+fell to 0.09 against 0.93 at idle, and a 10 mV threshold shift in one gain-stage device
+moved the full-scale threshold by 95 to 130 mV.
+
+The diodes and mirrors are now pfet_01v8_lvt of the same size. The summing nodes sit
+near 0.81 V at sf_cold, the input stage's gain at full scale is 0.92, and all 30
+samples at sf_cold hold (worst rise 4.4 ns, worst fall 5.1 ns). At tt the 30 samples
+give a worst rise of 4.4 ns and a mean plus three sigma of 5.3 ns, against 7.7 ns and
+8.5 ns before. Each comparator draws up to 5% more supply current (86 uA at ff_hot against 82 uA).
