@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac test signoff check demo full-scale accuracy lint clean
+.PHONY: all logic cdac test signoff check demo full-scale accuracy mismatch crossed-corners lint clean
 
 all: logic cdac
 
@@ -54,6 +54,14 @@ accuracy: all
 	signoff sim signoff/gostrel.toml hold --corner tt
 	tclsh scripts/variant.tcl hold_reference benches/hold.sp \
 	    "python3 measure/function_post.py --record-name hold.txt" tt -default-tolerances
+
+# Block benches under mismatch, 30 fixed-seed samples, too long for CI
+mismatch: all
+	tclsh scripts/mismatch.tcl
+
+# Block benches at the crossed corners, too long for CI
+crossed-corners: all
+	tclsh scripts/crossed_corners.tcl
 
 clean:
 	rm -rf build
