@@ -1,6 +1,7 @@
 Gostrel loop filter stability
 
 .include spice/gostrel_filter.spice
+.include spice/gostrel_triangle.spice
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 {vdd/2}
@@ -116,62 +117,13 @@ Icmbon 0 obon dc 0 ac 0.5
 Ckillbo xamp2bo.cmc vdd 1
 
 * Inject a voltage at the triangle integrator inputs
-* The triangle is one subcircuit with its amplifier inside, so its loop is broken
-* on hand copies of its network. Keep them in step with the triangle.
 Ibc vdd ibc 10u
 Xc acp acn ocp ocn ibc vcm vdd 0 gostrel_opamp
 Vinjcp scp acp dc 0 ac -0.5
 Vinjcn scn acn dc 0 ac 0.5
-XRtcp0 vcm Rtcp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcp1 Rtcp_1 scp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcn0 vcm Rtcn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcn1 Rtcn_1 scn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCtcp scp ocn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-XCtcn scn ocp sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-Cwirecp scp 0 20f
-Cwirecn scn 0 20f
+Xnettc vcm vcm scp scn ocp ocn 0 gostrel_triangle_network
 XCloadcp ocp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCloadcn ocn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRhcp0 scp Rhcp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp1 Rhcp_1 Rhcp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp2 Rhcp_2 Rhcp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp3 Rhcp_3 Rhcp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp4 Rhcp_4 Rhcp_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp5 Rhcp_5 Rhcp_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp6 Rhcp_6 Rhcp_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp7 Rhcp_7 Rhcp_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp8 Rhcp_8 Rhcp_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp9 Rhcp_9 Rhcp_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp10 Rhcp_10 Rhcp_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp11 Rhcp_11 Rhcp_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp12 Rhcp_12 Rhcp_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp13 Rhcp_13 Rhcp_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp14 Rhcp_14 Rhcp_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp15 Rhcp_15 Rhcp_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp16 Rhcp_16 Rhcp_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp17 Rhcp_17 Rhcp_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp18 Rhcp_18 Rhcp_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcp19 Rhcp_19 ocn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn0 scn Rhcn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn1 Rhcn_1 Rhcn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn2 Rhcn_2 Rhcn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn3 Rhcn_3 Rhcn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn4 Rhcn_4 Rhcn_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn5 Rhcn_5 Rhcn_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn6 Rhcn_6 Rhcn_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn7 Rhcn_7 Rhcn_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn8 Rhcn_8 Rhcn_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn9 Rhcn_9 Rhcn_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn10 Rhcn_10 Rhcn_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn11 Rhcn_11 Rhcn_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn12 Rhcn_12 Rhcn_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn13 Rhcn_13 Rhcn_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn14 Rhcn_14 Rhcn_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn15 Rhcn_15 Rhcn_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn16 Rhcn_16 Rhcn_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn17 Rhcn_17 Rhcn_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn18 Rhcn_18 Rhcn_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcn19 Rhcn_19 ocp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
 
 * Inject a current at the triangle integrator inputs
 Ibci vdd ibci 10u
@@ -182,112 +134,18 @@ Vxcip jcip acip 0
 Vxcin jcin acin 0
 Iinjcip 0 jcip dc 0 ac 0.5
 Iinjcin 0 jcin dc 0 ac -0.5
-XRtcip0 vcm Rtcip_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcip1 Rtcip_1 scip 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcin0 vcm Rtcin_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcin1 Rtcin_1 scin 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCtcip scip ocin sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-XCtcin scin ocip sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-Cwirecip scip 0 20f
-Cwirecin scin 0 20f
+Xnettci vcm vcm scip scin ocip ocin 0 gostrel_triangle_network
 XCloadcip ocip 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCloadcin ocin 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRhcip0 scip Rhcip_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip1 Rhcip_1 Rhcip_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip2 Rhcip_2 Rhcip_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip3 Rhcip_3 Rhcip_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip4 Rhcip_4 Rhcip_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip5 Rhcip_5 Rhcip_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip6 Rhcip_6 Rhcip_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip7 Rhcip_7 Rhcip_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip8 Rhcip_8 Rhcip_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip9 Rhcip_9 Rhcip_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip10 Rhcip_10 Rhcip_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip11 Rhcip_11 Rhcip_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip12 Rhcip_12 Rhcip_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip13 Rhcip_13 Rhcip_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip14 Rhcip_14 Rhcip_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip15 Rhcip_15 Rhcip_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip16 Rhcip_16 Rhcip_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip17 Rhcip_17 Rhcip_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip18 Rhcip_18 Rhcip_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcip19 Rhcip_19 ocin 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin0 scin Rhcin_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin1 Rhcin_1 Rhcin_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin2 Rhcin_2 Rhcin_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin3 Rhcin_3 Rhcin_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin4 Rhcin_4 Rhcin_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin5 Rhcin_5 Rhcin_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin6 Rhcin_6 Rhcin_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin7 Rhcin_7 Rhcin_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin8 Rhcin_8 Rhcin_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin9 Rhcin_9 Rhcin_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin10 Rhcin_10 Rhcin_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin11 Rhcin_11 Rhcin_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin12 Rhcin_12 Rhcin_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin13 Rhcin_13 Rhcin_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin14 Rhcin_14 Rhcin_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin15 Rhcin_15 Rhcin_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin16 Rhcin_16 Rhcin_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin17 Rhcin_17 Rhcin_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin18 Rhcin_18 Rhcin_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcin19 Rhcin_19 ocip 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
 
 * Drive the triangle integrator outputs in common mode, loop closed
 Ibcc vdd ibcc 10u
 Xcc sccp sccn occp occn ibcc vcm vdd 0 gostrel_opamp
 Icmccp 0 occp dc 0 ac 0.5
 Icmccn 0 occn dc 0 ac 0.5
-XRtccp0 vcm Rtccp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtccp1 Rtccp_1 sccp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtccn0 vcm Rtccn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtccn1 Rtccn_1 sccn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCtccp sccp occn sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-XCtccn sccn occp sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-Cwireccp sccp 0 20f
-Cwireccn sccn 0 20f
+Xnettcc vcm vcm sccp sccn occp occn 0 gostrel_triangle_network
 XCloadccp occp 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCloadccn occn 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRhccp0 sccp Rhccp_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp1 Rhccp_1 Rhccp_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp2 Rhccp_2 Rhccp_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp3 Rhccp_3 Rhccp_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp4 Rhccp_4 Rhccp_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp5 Rhccp_5 Rhccp_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp6 Rhccp_6 Rhccp_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp7 Rhccp_7 Rhccp_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp8 Rhccp_8 Rhccp_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp9 Rhccp_9 Rhccp_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp10 Rhccp_10 Rhccp_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp11 Rhccp_11 Rhccp_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp12 Rhccp_12 Rhccp_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp13 Rhccp_13 Rhccp_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp14 Rhccp_14 Rhccp_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp15 Rhccp_15 Rhccp_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp16 Rhccp_16 Rhccp_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp17 Rhccp_17 Rhccp_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp18 Rhccp_18 Rhccp_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccp19 Rhccp_19 occn 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn0 sccn Rhccn_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn1 Rhccn_1 Rhccn_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn2 Rhccn_2 Rhccn_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn3 Rhccn_3 Rhccn_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn4 Rhccn_4 Rhccn_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn5 Rhccn_5 Rhccn_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn6 Rhccn_6 Rhccn_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn7 Rhccn_7 Rhccn_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn8 Rhccn_8 Rhccn_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn9 Rhccn_9 Rhccn_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn10 Rhccn_10 Rhccn_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn11 Rhccn_11 Rhccn_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn12 Rhccn_12 Rhccn_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn13 Rhccn_13 Rhccn_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn14 Rhccn_14 Rhccn_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn15 Rhccn_15 Rhccn_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn16 Rhccn_16 Rhccn_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn17 Rhccn_17 Rhccn_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn18 Rhccn_18 Rhccn_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhccn19 Rhccn_19 occp 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
 
 * Drive the triangle integrator outputs in common mode, loop with its control node grounded for AC
 Ibco vdd ibco 10u
@@ -295,56 +153,9 @@ Xco scop scon ocop ocon ibco vcm vdd 0 gostrel_opamp
 Icmcop 0 ocop dc 0 ac 0.5
 Icmcon 0 ocon dc 0 ac 0.5
 Ckillco xco.cmc vdd 1
-XRtcop0 vcm Rtcop_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcop1 Rtcop_1 scop 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcon0 vcm Rtcon_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRtcon1 Rtcon_1 scon 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XCtcop scop ocon sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-XCtcon scon ocop sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
-Cwirecop scop 0 20f
-Cwirecon scon 0 20f
+Xnettco vcm vcm scop scon ocop ocon 0 gostrel_triangle_network
 XCloadcop ocop 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCloadcon ocon 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XRhcop0 scop Rhcop_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop1 Rhcop_1 Rhcop_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop2 Rhcop_2 Rhcop_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop3 Rhcop_3 Rhcop_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop4 Rhcop_4 Rhcop_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop5 Rhcop_5 Rhcop_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop6 Rhcop_6 Rhcop_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop7 Rhcop_7 Rhcop_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop8 Rhcop_8 Rhcop_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop9 Rhcop_9 Rhcop_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop10 Rhcop_10 Rhcop_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop11 Rhcop_11 Rhcop_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop12 Rhcop_12 Rhcop_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop13 Rhcop_13 Rhcop_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop14 Rhcop_14 Rhcop_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop15 Rhcop_15 Rhcop_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop16 Rhcop_16 Rhcop_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop17 Rhcop_17 Rhcop_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop18 Rhcop_18 Rhcop_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcop19 Rhcop_19 ocon 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon0 scon Rhcon_1 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon1 Rhcon_1 Rhcon_2 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon2 Rhcon_2 Rhcon_3 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon3 Rhcon_3 Rhcon_4 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon4 Rhcon_4 Rhcon_5 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon5 Rhcon_5 Rhcon_6 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon6 Rhcon_6 Rhcon_7 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon7 Rhcon_7 Rhcon_8 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon8 Rhcon_8 Rhcon_9 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon9 Rhcon_9 Rhcon_10 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon10 Rhcon_10 Rhcon_11 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon11 Rhcon_11 Rhcon_12 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon12 Rhcon_12 Rhcon_13 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon13 Rhcon_13 Rhcon_14 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon14 Rhcon_14 Rhcon_15 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon15 Rhcon_15 Rhcon_16 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon16 Rhcon_16 Rhcon_17 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon17 Rhcon_17 Rhcon_18 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon18 Rhcon_18 Rhcon_19 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
-XRhcon19 Rhcon_19 ocop 0 sky130_fd_pr__res_high_po w=0.35 l=47.3
 
 * Close the class-D loop through an ideal PWM gain of 2
 Ibf1 vdd ibf1 10u

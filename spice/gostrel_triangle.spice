@@ -1,15 +1,7 @@
 * Gostrel triangle generator
-.subckt gostrel_triangle triclk trip trin ibias vcm vdd vss
 
-* Clock buffers
-XMb1p cka triclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter
-XMb1n cka triclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter
-XMb2p ckp cka vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives R_T, well under 1% of it
-XMb2n ckp cka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives R_T, well under 1% of it
-XMb3p ckb cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ phase splitter
-XMb3n ckb cka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ phase splitter
-XMb4p ckn ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives R_T, well under 1% of it
-XMb4n ckn ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives R_T, well under 1% of it
+* Integrator network
+.subckt gostrel_triangle_network ckp ckn tsp tsn trip trin vss
 
 * Integrating resistors
 XRtp0 ckp Rtp_1 vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ 48 kOhm unit
@@ -19,8 +11,7 @@ XRtn1 Rtn_1 tsn vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ 48 kOhm unit
 Cwire_tsp tsp vss 20f $ estimated wire load of the resistor rows
 Cwire_tsn tsn vss 20f $ estimated wire load of the resistor rows
 
-* Integrator
-Xamp tsp tsn trip trin ibias vcm vdd vss gostrel_opamp
+* Integrating capacitors
 XCtp tsp trin sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ R_T C_T of 100 ns
 XCtn tsn trip sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ R_T C_T of 100 ns
 
@@ -65,5 +56,21 @@ XRhn16 Rhn_16 Rhn_17 vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ 48 kOhm unit,
 XRhn17 Rhn_17 Rhn_18 vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ 48 kOhm unit, ten times R_T
 XRhn18 Rhn_18 Rhn_19 vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ 48 kOhm unit, ten times R_T
 XRhn19 Rhn_19 trip vss sky130_fd_pr__res_high_po w=0.35 l=47.3 $ 48 kOhm unit, ten times R_T
+.ends gostrel_triangle_network
 
+.subckt gostrel_triangle triclk trip trin ibias vcm vdd vss
+
+* Clock buffers
+XMb1p cka triclk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input inverter
+XMb1n cka triclk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ input inverter
+XMb2p ckp cka vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives R_T, well under 1% of it
+XMb2n ckp cka vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives R_T, well under 1% of it
+XMb3p ckb cka vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ phase splitter
+XMb3n ckb cka vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ phase splitter
+XMb4p ckn ckb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives R_T, well under 1% of it
+XMb4n ckn ckb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives R_T, well under 1% of it
+
+* Integrator and its network
+Xnetwork ckp ckn tsp tsn trip trin vss gostrel_triangle_network
+Xamp tsp tsn trip trin ibias vcm vdd vss gostrel_opamp
 .ends gostrel_triangle
