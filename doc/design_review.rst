@@ -109,3 +109,82 @@ Second review
      - The wake bench adds the logic's current from the flow's power report and
        prints no ``idle_ma`` while the report is missing.
      - ``wake.idle_ma``, pending until the flow exists
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was reviewed by reading its netlists, benches and
+measurements, with hand calculation, and two of its cases were checked on records
+of the whole channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The staircase window opened 0.7 to 1.3 us after each code reached the DAC,
+       while the class-D loop still overshot, so the gain read +1.84 % at tt and
+       +2.13 % at ss_hot where every static error makes it smaller.
+     - serious
+     - Each level lasts eight frames. The window ends where the next code arrives
+       and must open at least 4 us after its own code arrived, which the
+       measurement finds from the logic's frame and reset outputs, or the bench
+       fails. It prints how far the window mean moved against the window one
+       frame earlier (``window_drift_pct``).
+     - ``function`` at every corner, ``hold``, tests of ``measure/function_post.py``
+   * - The summing-node pseudo-resistors, two MOS diodes into a floating well,
+       rectify the chop-edge kicks, so the summing-node common mode walks over
+       many frames of a loud code until the pair's tail leaves saturation.
+     - serious
+     - Each pseudo-resistor device sits in a well tied to its own outer terminal,
+       so a kick of either sign reverse-biases every well junction. The register
+       clock delay aligns the element and chopper edges within 0.2 ns at tt, which
+       shrinks the kick at its source.
+     - ``ccca_walk`` at ss_hot (20 frames of held full scale, walk accelerated),
+       ``frame_timing`` at every corner
+   * - ``ccca_dc_feedback`` could not fail, because ngspice's gmin of 1e-12 S
+       bounded the raw offset whatever the pseudo-resistor did, and the deck never
+       checked that its operating point converged.
+     - serious
+     - The bench runs with gmin of 1e-15 S, prints the pseudo-resistor's
+       conductance beside the junction leakage at the corner, and fails when the
+       operating point does not converge.
+     - ``ccca_offset`` at every corner
+   * - The logic clamps each code to 32, so code 1.125 (m_c 32, m_f 32) can reach
+       the CCCA, whose output stage was not shown to swing that far.
+     - serious
+     - The cascode bias leaves room for 0.5 x 1.125 x VDD at ss_cold and ff_hot.
+     - ``ccca_swing`` at every corner, with each cascode's vds - vdsat printed;
+       the whole channel at code 1.125 in ``make full-scale``
+   * - At idle the output is zero both muted and running, so the wake figures of
+       a channel stuck in reset would pass.
+     - serious
+     - The wake measurement fails unless reset falls after the release and the
+       bridge runs in the last window (at least 13 rising edges of OUTP and a
+       common mode between 0.3 and 0.7 of the supply), and prints the unmute time
+       beside the wake-up time.
+     - ``wake`` at every corner and its three mismatch samples, tests of
+       ``measure/wake_post.py``
+   * - ``filter_loop`` broke the loops on a hand copy of the filter's network, so a
+       change to the filter was not seen by its stability rows.
+     - minor
+     - The filter and the triangle each hold their passive network as a
+       subcircuit of their own, which ``filter_loop`` instances with the loop
+       broken at the amplifier input and the product comparators as load.
+     - ``filter_loop`` at every corner
+   * - The whole channel cost about 50 CPU-minutes per 40 us, and CI took 71 of
+       its 120 minutes.
+     - serious
+     - One designed delay on the register clock instead of one in each element,
+       a fast falling edge in that delay, device bypass and a 5 ns step cap. Each
+       whole-channel deck prints its CPU time (``cpu_minutes``).
+     - CPU time per run in the README, ``make accuracy`` for the tolerances
+   * - The pop low-pass started from the first sample, which holds the ``uic``
+       power-on ring, so a mismatch sample reported the filter's own decay.
+     - serious
+     - The filter starts at rest at the mean of the muted window just ahead of the
+       PD release and sees the record only from there.
+     - ``wake``, test ``test_wake_post_ignores_a_glitch_ahead_of_the_release``
