@@ -36,6 +36,11 @@ XRN5 rn4 vcm vss sky130_fd_pr__res_high_po W=0.35 L=47.4
 Cload_p outp vss 0.3p
 Cload_n outn vss 0.3p
 
+* Keep gmin far below the summing-node bias conductance
+* The bias element falls to about 6e-15 S at ss_cold, where the default gmin
+* and even 1e-15 S on every junction would set the summing-node level.
+.option gmin=1e-18
+
 .control
 * Shift the threshold of one half of the input pair by 5 mV
 * The process corners already set delvto, so the shift is added to it.
@@ -48,17 +53,45 @@ alter @m.xccca.xmia2.msky130_fd_pr__nfet_01v8_lvt[delvto] = shifted
 alter @m.xccca.xmia3.msky130_fd_pr__nfet_01v8_lvt[delvto] = shifted
 op
 
-* Report the raw outputs and the summing nodes
+* Check that each summing node agrees with its raw output
+* A failed op falls back to a short transient, after which the summing nodes,
+* with time constants near a second, still disagree with their raw outputs, as
+* they do when the bias path is broken. Either way the offset is printed as
+* 1 V so that the row fails.
 let offset_in_mv = shift*1e3
 let raw_offset_mv = (v(xccca.rawp) - v(xccca.rawn))*1e3
 let sum_offset_mv = (v(sump) - v(sumn))*1e3
+let dc_residual_mv = abs(sum_offset_mv - raw_offset_mv)
+echo "dc_residual_mv = $&dc_residual_mv"
+if dc_residual_mv > 1
+  echo "summing nodes disagree with the raw outputs: no DC solution or no DC feedback"
+  let raw_offset_mv = 1000
+end
+
+* Report the raw outputs and the summing nodes
 let raw_cm_mv = (v(xccca.rawp) + v(xccca.rawn))/2*1e3 - v(vcm)*1e3
+let sum_cm_shift_mv = (v(sump) + v(sumn) - v(xccca.rawp) - v(xccca.rawn))/2*1e3
 let fold_margin_mv = (v(vdd) - v(xccca.folda))*1e3
 echo "offset_in_mv = $&offset_in_mv"
 echo "raw_offset_mv = $&raw_offset_mv"
 echo "sum_offset_mv = $&sum_offset_mv"
 echo "raw_cm_error_mv = $&raw_cm_mv"
+echo "sum_cm_shift_mv = $&sum_cm_shift_mv"
 echo "source_headroom_mv = $&fold_margin_mv"
+
+* Compare the bias element with the summing node's junction leakage
+* The two devices sit near zero bias, so their series conductance sets the DC
+* return. The reset switches put one n+ and one p+ drain on each summing node.
+let g_inner = @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds]
+let g_outer = @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds]
+let bias_g = g_inner*g_outer/(g_inner + g_outer)
+let leak_n = @m.xccca.xmzan.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let leak_p = @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_lvt[ibd]
+let leak = abs(leak_n) + abs(leak_p)
+let leak_offset_mv = leak/bias_g*1e3
+echo "bias_conductance_s = $&bias_g"
+echo "junction_leakage_a = $&leak"
+echo "leakage_offset_mv = $&leak_offset_mv"
 quit
 .endc
 .end

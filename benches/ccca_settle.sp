@@ -11,10 +11,13 @@ Ibias vdd ibias 10u
 .param frame1={start+frame} frame2={start+2*frame} frame3={start+3*frame}
 .param frame4={start+4*frame} frame5={start+5*frame} frame6={start+6*frame}
 
+* Bits and chop leave the logic's registers 2 ns after the edge that asserts hold
+.param lag=2n
+
 * Reset through frame 0, chop toggles at every frame start from frame 1
 Vreset reset_source 0 PWL(0 {vdd} {frame1} {vdd} {frame1+edge} 0)
 Rreset reset_source reset 50
-Vchop chop_source 0 PULSE(0 {vdd} {frame1} {edge} {edge} {frame-edge} {2*frame})
+Vchop chop_source 0 PULSE(0 {vdd} {frame1+lag} {edge} {edge} {frame-edge} {2*frame})
 Rchop chop_source chop 50
 Vhold hold_source 0 PULSE(0 {vdd} {start} {edge} {edge} {cycle-edge} {frame})
 Rhold hold_source hold 50
@@ -22,12 +25,12 @@ Rhold hold_source hold 50
 * Element bits, register bit XOR chop
 * Coarse 0-15 and fine 32-47 are ones at idle and at full scale, fine 48-63 are zeros.
 * Coarse 16-31 are zeros at idle and ones from frame 2 on (m_c 16 to 32, m_f 16).
-Vone one_source 0 PULSE({vdd} 0 {frame1} {edge} {edge} {frame-edge} {2*frame})
+Vone one_source 0 PULSE({vdd} 0 {frame1+lag} {edge} {edge} {frame-edge} {2*frame})
 Rone one_source one 50
-Vzero zero_source 0 PULSE(0 {vdd} {frame1} {edge} {edge} {frame-edge} {2*frame})
+Vzero zero_source 0 PULSE(0 {vdd} {frame1+lag} {edge} {edge} {frame-edge} {2*frame})
 Rzero zero_source zero 50
-Vstep step_source 0 PWL(0 0 {frame1} 0 {frame1+edge} {vdd} {frame3} {vdd} {frame3+edge} 0
-+ {frame4} 0 {frame4+edge} {vdd} {frame5} {vdd} {frame5+edge} 0)
+Vstep step_source 0 PWL(0 0 {frame1+lag} 0 {frame1+lag+edge} {vdd} {frame3+lag} {vdd} {frame3+lag+edge} 0
++ {frame4+lag} 0 {frame4+lag+edge} {vdd} {frame5+lag} {vdd} {frame5+lag+edge} 0)
 Rstep step_source step 50
 
 Xdac one one one one one one one one one one one one one one one one

@@ -2,38 +2,38 @@
 .subckt gostrel_ccca sump sumn outp outn chop hold reset ibias vcm vdd vss
 
 * Bias from ibias
-XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ terminates the 10 uA reference
-XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ copies the reference
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ terminates the 10 uA reference, wide for low saturation voltages
+XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ copies the reference
 XMB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ reference for the folding sources
 XMB3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ 10 uA for the nmos cascode bias
-XMB4 vcn vcn vcnx vss sky130_fd_pr__nfet_01v8_lvt W=2.6667 L=0.5 ad=0.7733 as=0.7733 pd=5.9133 ps=5.9133 $ same density as the cascode
-XMB5 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 W=2.8 L=4 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ sets the sink drain voltage
-XMB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=1.6 L=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ 10 uA for the pmos cascode bias
-XMB7 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the cascode
-XMB8 vcpx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ sets the source drain voltage
+XMB4 vcn vcn vcnx vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the cascode
+XMB5 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the sink drain voltage low enough for the swing at code 1.125
+XMB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 10 uA for the pmos cascode bias
+XMB7 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same density as the cascode
+XMB8 vcpx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.2 L=3 ad=2.668 as=2.668 pd=18.98 ps=18.98 $ sets the source drain voltage low enough for the swing at code 1.125
 
 * Input pair
-XMIA0 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIA1 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIA2 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIA3 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIB0 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIB1 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIB2 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMIB3 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair near weak inversion
-XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ tail of 400 uA
+XMIA0 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIA1 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIA2 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIA3 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIB0 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIB1 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIB2 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMIB3 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
+XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 W=168 L=1 ad=48.72 as=48.72 pd=336.58 ps=336.58 $ tail of 540 uA, most of the budget in the pair for noise
 
 * Folding sources and cascodes
-XMSA folda vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=215 L=1 ad=62.35 as=62.35 pd=430.58 ps=430.58 $ 325 uA, long for output resistance
-XMSB foldb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=215 L=1 ad=62.35 as=62.35 pd=430.58 ps=430.58 $ 325 uA, long for output resistance
+XMSA folda vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=205 L=1 ad=59.45 as=59.45 pd=410.58 ps=410.58 $ 320 uA, long for output resistance
+XMSB foldb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=205 L=1 ad=59.45 as=59.45 pd=410.58 ps=410.58 $ 320 uA, long for output resistance
 XMPA rawp vcp folda vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for a low saturation voltage
 XMPB rawn vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for a low saturation voltage
 XMNA rawp vcn sinka vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
 XMNB rawn vcn sinkb vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
-XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=30 L=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large area keeps its flicker noise low
-XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=30 L=4 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ large area keeps its flicker noise low
-XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ share under CMFB, short for a high pole
-XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ share under CMFB, short for a high pole
+XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA fixed share, the CMFB share carries the rest
+XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA fixed share, the CMFB share carries the rest
+XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ share under CMFB, long for low flicker noise
+XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ share under CMFB, long for low flicker noise
 
 * Common-mode sense
 XRSA rawp cms vss sky130_fd_pr__res_high_po W=0.35 L=2200 $ 2 Mohm keeps the load light
@@ -44,20 +44,21 @@ XCSB rawn cms sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ feeds the sense forward above
 * Common-mode amplifier
 XMFA cma cms cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
 XMFB cmb vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
-XMFT cmtail ibias vss vss sky130_fd_pr__nfet_01v8 W=4.8 L=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ 30 uA tail
+XMFT cmtail ibias vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 30 uA tail
 XMFC cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ load and mirror input
 XMFD cmb cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ balances the pair
 XMFE vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ doubles the current for a fast pole
-XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=2 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ sets the sink share
+XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ same length as the CMFB share
 
 * Summing node bias
 * Return each summing node to the raw output of its own side, so the OTA offset
-* is held at DC. The wells sit on the midpoint, which keeps junction leakage
-* across the devices instead of onto the summing node.
-XMRA1 sump pseudoa pseudoa pseudoa sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
-XMRA2 rawp pseudoa pseudoa pseudoa sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
-XMRB1 sumn pseudob pseudob pseudob sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
-XMRB2 rawn pseudob pseudob pseudob sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+* is held at DC. Each device sits in a well on its own outer terminal and the two
+* drains meet at the midpoint, so a chop-edge kick of either sign reverse-biases
+* every well junction, and only the midpoint's few femtofarads can conduct forward.
+XMRA1 pseudoa sump sump sump sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+XMRA2 pseudoa rawp rawp rawp sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+XMRB1 pseudob sumn sumn sumn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+XMRB2 pseudob rawn rawn rawn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
 
 * Reset switches
 XMZAn sump resetd rawp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
@@ -71,13 +72,9 @@ XMZI1p resetb reset vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 p
 XMZI2n resetd resetb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four small gates
 XMZI2p resetd resetb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four small gates
 
-* Chop delay
-XMDSn chopslow chop vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel sets the designed delay
-XMDSp chopslow chop vdd vdd sky130_fd_pr__pfet_01v8 W=2.1 L=4.5 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ long channel sets the designed delay
-XMDHn chopsharp chopslow vss vss sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ small to limit crowbar on the slow edge
-XMDHp chopsharp chopslow vdd vdd sky130_fd_pr__pfet_01v8 W=1.2 L=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ small to limit crowbar on the slow edge
-XMDTn chopmid chopsharp vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper
-XMDTp chopmid chopsharp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper
+* Chop buffer
+XMDTn chopmid chop vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ light load on the logic, fanout of four
+XMDTp chopmid chop vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ light load on the logic, fanout of four
 XMD1n phase1 chopmid vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
 XMD1p phase1 chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives one clock line of the choppers
 XMD2n chopbuf chopmid vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper to the matching line
