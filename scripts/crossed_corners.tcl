@@ -48,10 +48,13 @@ set figures {
     {ccca_loop pm_deg 60 {} ccca_phase_margin}
     {ccca_loop cm_pm_deg 45 {} ccca_cm_phase_margin}
     {ccca_offset raw_offset_mv -50 50 ccca_dc_feedback}
+    {ccca_swing cascode_margin_mv 0 {} ccca_swing_margin}
+    {frame_timing lead_min_ns 1 {} frame_timing_lead_min}
+    {frame_timing lead_max_ns {} 3 frame_timing_lead_max}
 }
 set short_benches {bias_start opamp_ac filter_loop triangle_amp comparator_delay bridge_switch
-    ccca_settle ccca_noise ccca_loop ccca_offset}
-set skewed_benches {bridge_switch comparator_delay ccca_settle}
+    ccca_settle ccca_noise ccca_loop ccca_offset ccca_swing frame_timing}
+set skewed_benches {bridge_switch comparator_delay ccca_settle frame_timing}
 
 # Write a scratch configuration with the crossings as corners
 file mkdir $work
