@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac test signoff check demo full-scale lint clean
+.PHONY: all logic cdac layout layout-plot test signoff check demo full-scale lint clean
 
 all: logic cdac
 
@@ -24,6 +24,26 @@ cdac: spice/gostrel_cdac.spice
 
 spice/gostrel_cdac.spice: scripts/gen_cdac.tcl
 	tclsh scripts/gen_cdac.tcl
+
+# CCCA layout, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CCCA_GDS := build/layout/gostrel_ccca.gds
+
+layout: $(CCCA_GDS)
+
+$(CCCA_GDS): layout/gostrel_ccca.tcl
+	rm -rf build/layout
+	mkdir -p build/layout/mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gostrel_ccca.tcl </dev/null >build/layout/magic.log 2>&1 \
+	    || { tail -20 build/layout/magic.log; exit 1; }
+	@grep -q "^layout done" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@grep "^layout" build/layout/magic.log
+
+# Layout plot for the documentation, generated and committed
+layout-plot: doc/ccca_layout.png
+
+doc/ccca_layout.png: $(CCCA_GDS) layout/plot_ccca.py
+	$${PYTHON_EXE:-python3} layout/plot_ccca.py $(CCCA_GDS) $@
 
 # Tests of the project's own measurements
 test:
