@@ -3,7 +3,7 @@
 # Sizes (um)
 set finger_max 10.0
 
-set bias_w 1.6
+set bias_w 3.2
 set bias_l 1
 set ref_p_w 6.25
 set ref_p_l 1
@@ -17,23 +17,23 @@ set psrc_ref_w 5
 set psrc_ref_l 3
 
 set pair_w 60
-set pair_l 0.5
+set pair_l 0.25
 set pair_nf 6
 set dummy_nf 2
-set tail_w 60
+set tail_w 168
 set tail_l 1
 
-set source_w 215
+set source_w 205
 set source_l 1
 set source_nf 20
 set pcas_w 120
 set pcas_l 0.7
 set ncas_w 40
 set ncas_l 0.5
-set sink_w 30
+set sink_w 17
 set sink_l 4
-set cmfb_sink_w 16
-set cmfb_sink_l 2
+set cmfb_sink_w 19.2
+set cmfb_sink_l 4
 
 set sense_res_w 0.35
 set sense_res_l 2200
@@ -42,14 +42,14 @@ set sense_cap_w 7
 
 set cm_pair_w 10
 set cm_pair_l 0.5
-set cm_tail_w 4.8
+set cm_tail_w 9.6
 set cm_tail_l 1
 set cm_load_w 6.25
 set cm_load_l 1
 set cm_out_w 12.5
 set cm_out_l 1
-set cm_sink_w 9.6
-set cm_sink_l 2
+set cm_sink_w 19.2
+set cm_sink_l 4
 
 set pseudo_w 0.42
 set pseudo_l 2
@@ -61,11 +61,8 @@ set reset_p_l 0.35
 set reset_inv_n_w 1
 set reset_inv_p_w 2
 
-set delay_n_w 0.42
-set delay_p_w 2.1
-set delay_l 4.5
-set sharp_n_w 0.6
-set sharp_p_w 1.2
+set chop_in_n_w 3
+set chop_in_p_w 6
 set taper_n_w 2
 set taper_p_w 4
 set phase_n_w 10
@@ -83,6 +80,7 @@ set hold_w 70
 set hold_cap_w 31
 set reservoir_cap_w 27
 set gain_unit_w 5.93
+set gain_unit_contact 20
 set gain_columns 16
 set gain_rows 8
 
@@ -302,10 +300,10 @@ mosdev XMFE pl $cm_out_w $cm_out_l 0 {vcmfb cma vdd vdd}
 mosdev XMFF n $cm_sink_w $cm_sink_l 0 {vcmfb vcmfb vss vss}
 
 # Summing-node bias
-mosdev XMRA1 pl $pseudo_w $pseudo_l 0 {sump pseudoa pseudoa pseudoa}
-mosdev XMRA2 pl $pseudo_w $pseudo_l 0 {rawp pseudoa pseudoa pseudoa}
-mosdev XMRB1 pl $pseudo_w $pseudo_l 0 {sumn pseudob pseudob pseudob}
-mosdev XMRB2 pl $pseudo_w $pseudo_l 0 {rawn pseudob pseudob pseudob}
+mosdev XMRA1 pl $pseudo_w $pseudo_l 0 {pseudoa sump sump sump}
+mosdev XMRA2 pl $pseudo_w $pseudo_l 0 {pseudoa rawp rawp rawp}
+mosdev XMRB1 pl $pseudo_w $pseudo_l 0 {pseudob sumn sumn sumn}
+mosdev XMRB2 pl $pseudo_w $pseudo_l 0 {pseudob rawn rawn rawn}
 
 # Reset
 mosdev XMZAn nl $reset_n_w $reset_n_l 0 {sump resetd rawp vss}
@@ -317,13 +315,9 @@ mosdev XMZI1p p $reset_inv_p_w $logic_l 0 {resetb reset vdd vdd}
 mosdev XMZI2n n $reset_inv_n_w $logic_l 0 {resetd resetb vss vss}
 mosdev XMZI2p p $reset_inv_p_w $logic_l 0 {resetd resetb vdd vdd}
 
-# Chop driver
-mosdev XMDSn n $delay_n_w $delay_l 0 {chopslow chop vss vss}
-mosdev XMDSp p $delay_p_w $delay_l 0 {chopslow chop vdd vdd}
-mosdev XMDHn n $sharp_n_w $logic_l 0 {chopsharp chopslow vss vss}
-mosdev XMDHp p $sharp_p_w $logic_l 0 {chopsharp chopslow vdd vdd}
-mosdev XMDTn n $taper_n_w $logic_l 0 {chopmid chopsharp vss vss}
-mosdev XMDTp p $taper_p_w $logic_l 0 {chopmid chopsharp vdd vdd}
+# Chop buffer
+mosdev XMDTn n $chop_in_n_w $logic_l 0 {chopmid chop vss vss}
+mosdev XMDTp p $chop_in_p_w $logic_l 0 {chopmid chop vdd vdd}
 mosdev XMD1n n $phase_n_w $logic_l 0 {phase1 chopmid vss vss}
 mosdev XMD1p p $phase_p_w $logic_l 0 {phase1 chopmid vdd vdd}
 mosdev XMD2n n $taper_n_w $logic_l 0 {chopbuf chopmid vss vss}
@@ -369,7 +363,7 @@ set bands {
     {{XMSA XMSB | XMPA XMPB XMB2 XMB3 XMB7 XMB8 XMFC XMFD XMFE}
      {XMOAn XMOAp XMOCn XMOCp XMHAn XMHAp XMHBp XMHBn XMODp XMODn XMOBp XMOBn}}
     {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn}
-     {XMZI1n XMZI1p XMZI2n XMZI2p XMHI1n XMHI1p XMHI2n XMHI2p XMDSn XMDSp XMDHn XMDHp XMDTn XMDTp XMD1n XMD1p XMD2n XMD2p XMD3n XMD3p XRSA XRSB}}
+     {XMZI1n XMZI1p XMZI2n XMZI2p XMHI1n XMHI1p XMHI2n XMHI2p XMDTn XMDTp XMD1n XMD1p XMD2n XMD2p XMD3n XMD3p XRSA XRSB}}
 }
 
 # Placement and channels
@@ -549,7 +543,8 @@ foreach band $bands {
 # Gain capacitor arrays, columns in ABBA order so both sides share one centre
 puts "layout: gain capacitor arrays"
 
-set unit [generate sky130_fd_pr__cap_mim_m3_1 [list w $gain_unit_w l $gain_unit_w bconnect 0]]
+# A small top-plate contact keeps metal4 off the bottom plate, which Magic would count as wiring.
+set unit [generate sky130_fd_pr__cap_mim_m3_1 [list w $gain_unit_w l $gain_unit_w bconnect 0 ccov $gain_unit_contact]]
 lassign [dict get $cells($unit) bbox] cx0 cy0 cx1 cy1
 set plate [lindex [dict get $cells($unit) mimcapcontact] 0]
 set m3x0 [tcl::mathfunc::min {*}[lmap r [dict get $cells($unit) metal3] {lindex $r 0}]]
