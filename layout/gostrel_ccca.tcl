@@ -578,38 +578,48 @@ for {set column 0} {$column < $gain_columns} {incr column} {
 }
 set array_right [expr {$array_x0 + $gain_columns * $pitch_x}]
 
-# Single capacitors stacked above the array, plates out to the right
-set single_caps {
-    XCSA rawp cms sense_cap_w
-    XCSB rawn cms sense_cap_w
-    XCDA demp vss reservoir_cap_w
-    XCDB demn vss reservoir_cap_w
-    XCHA outp vss hold_cap_w
-    XCHB outn vss hold_cap_w
+# Single capacitors above the array, the two sides of each in one row
+puts "layout: single capacitors"
+set cap_pairs {
+    {XCSA rawp XCSB rawn cms sense_cap_w}
+    {XCDA demp XCDB demn vss reservoir_cap_w}
+    {XCHA outp XCHB outn vss hold_cap_w}
 }
 set cap_y [expr {[dict get $bus_sum sumn] + [u 4.0]}]
 set cap_links {}
-foreach {name top_net bottom_net size} $single_caps {
+foreach pair $cap_pairs {
+    lassign $pair - net_a - net_b bottom_net size
     set size [set $size]
     set cell [generate sky130_fd_pr__cap_mim_m3_1 [list w $size l $size bconnect 0]]
+    set metal3 [dict get $cells($cell) metal3]
+    set m3x0 [tcl::mathfunc::min {*}[lmap r $metal3 {lindex $r 0}]]
+    set m3y0 [tcl::mathfunc::min {*}[lmap r $metal3 {lindex $r 1}]]
+    set m3x1 [tcl::mathfunc::max {*}[lmap r $metal3 {lindex $r 2}]]
+    set m3y1 [tcl::mathfunc::max {*}[lmap r $metal3 {lindex $r 3}]]
     lassign [dict get $cells($cell) bbox] bx0 by0 bx1 by1
     lassign [lindex [dict get $cells($cell) mimcapcontact] 0] px0 py0 px1 py1
-    set m3x1 [tcl::mathfunc::max {*}[lmap r [dict get $cells($cell) metal3] {lindex $r 2}]]
-    set m3y1 [tcl::mathfunc::max {*}[lmap r [dict get $cells($cell) metal3] {lindex $r 3}]]
-    set ox [expr {$array_x0 - $bx0}]
-    set oy [expr {$cap_y - $by0}]
-    box values [expr {$ox + $bx0}] $cap_y [expr {$ox + $bx0}] $cap_y
-    getcell $cell
+    set oy [expr {$cap_y + [u 1.5] - $m3y0}]
+    set ox [expr {$array_x0 - $m3x0}]
 
-    # Top plate up past the bottom plate to its via, since a via4 may not sit on the plate contact
-    set tx [expr {$ox + ($px0 + $px1) / 2}]
-    set ty [expr {$oy + $m3y1 + [u 1.6]}]
-    rect metal4 [expr {$tx - 140}] [expr {$oy + $py1 - 100}] [expr {$tx + 140}] [expr {$ty + 140}]
-    via via4 $tx $ty 118 118
-    lappend cap_links [list $top_net metal5 $tx $ty]
-    lappend cap_links [list $bottom_net metal3 [expr {$ox + $m3x1 - [u 0.3]}] [expr {$oy + $by0 + [u 0.5]}]]
-    set by1 [expr {$m3y1 + [u 3.0]}]
-    set cap_y [expr {$oy + $by1 + [u 4.0]}]
+    # Bottom plates down to one shared line under the row
+    lappend cap_links [list $bottom_net metal3 $array_x0 $cap_y]
+    set rise [u 1.6]
+    foreach net [list $net_a $net_b] {
+        box values [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx0}] [expr {$oy + $by0}]
+        getcell $cell
+        set cx [expr {$ox + ($m3x0 + $m3x1) / 2}]
+        rect metal3 [expr {$cx - [u 1.0]}] [expr {$cap_y - 60}] [expr {$cx + [u 1.0]}] [expr {$oy + $m3y0 + [u 0.5]}]
+
+        # Top plate up past the bottom plate to its via, since a via4 may not sit on the plate contact
+        set tx [expr {$ox + ($px0 + $px1) / 2}]
+        set ty [expr {$oy + $m3y1 + $rise}]
+        rect metal4 [expr {$tx - 140}] [expr {$oy + $py1 - 100}] [expr {$tx + 140}] [expr {$ty + 140}]
+        via via4 $tx $ty 118 118
+        lappend cap_links [list $net metal5 $tx $ty]
+        set rise [expr {$rise + [u 3.4]}]
+        set ox [expr {$ox + $m3x1 - $m3x0 + [u 6.0]}]
+    }
+    set cap_y [expr {$ty + [u 2.4]}]
 }
 
 # Spines: one metal4 column a net, joining its tracks, buses and plates

@@ -46,9 +46,12 @@ def main():
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
 
-    # Write a small image
+    # Write a small image with the layout's own aspect ratio
     view.zoom_fit()
-    view.save_image(png, 560, 980)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    width = 560
+    height = int(width * box.height() / box.width())
+    view.save_image(png, width, height)
     print(f"plot: wrote {png}, {os.path.getsize(png)} bytes")
 
 
