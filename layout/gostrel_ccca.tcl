@@ -372,7 +372,6 @@ puts "layout: placing rows"
 load $top -silent
 box values 0 0 0 0
 set tracks [dict create]
-set spine_points [dict create]
 set right_edge 0
 set ring_boxes [dict create]
 
@@ -398,13 +397,6 @@ proc place {name ox oy flip} {
         lappend placed [list $net [expr {$ox + $x}] [expr {$oy + $sign * $y}]]
     }
     return $placed
-}
-
-proc height {name} {
-    global cells devices
-    lassign [lindex [dict get $devices $name] 0] cell
-    lassign [dict get $cells($cell) bbox] bx0 by0 bx1 by1
-    return [list $bx0 $by0 $bx1 $by1]
 }
 
 # Lay out one row from x = 0; returns its pins and grows the ring boxes.
@@ -511,11 +503,11 @@ foreach band $bands {
         lappend lower_pins [ring_tie [guard_ring [dict get $ring_boxes source] [u 1.2]] [expr {$lower_top - [u 0.6]}]]
     }
     set lower_nets [nets_of $lower_pins]
-    set upper_pins_probe {}
+    set upper_cell_pins {}
     foreach name $upper {
-        if {$name ne "|"} {set upper_pins_probe [concat $upper_pins_probe [lindex [dict get $devices $name] 1]]}
+        if {$name ne "|"} {set upper_cell_pins [concat $upper_cell_pins [lindex [dict get $devices $name] 1]]}
     }
-    set upper_nets [nets_of $upper_pins_probe]
+    set upper_nets [nets_of $upper_cell_pins]
     set channel0 [expr {$lower_top + [u 2.0]}]
     set count [expr {[llength $lower_nets] + [llength $upper_nets]}]
     set upper_bottom [expr {$channel0 + ($count - 1) * [u $track_pitch] + [u 2.0]}]
@@ -541,6 +533,7 @@ foreach band $bands {
 }
 
 # Gain capacitor arrays, columns in ABBA order so both sides share one centre
+# Each side's buses sit on opposite edges, so the array is the same turned half a turn.
 puts "layout: gain capacitor arrays"
 
 # A small top-plate contact keeps metal4 off the bottom plate, which Magic would count as wiring.
@@ -553,9 +546,11 @@ set pitch_x [u 9.4]
 set pitch_y [u 7.0]
 set array_x0 [u 2.0]
 set array_y0 [expr {$y + [u 6.0]}]
-set bus_gain [list gainp [expr {$array_y0 - [u 2.0]}] gainn [expr {$array_y0 - [u 3.2]}]]
-set array_top [expr {$array_y0 + $gain_rows * $pitch_y}]
-set bus_sum [list sump [expr {$array_top + [u 3.0]}] sumn [expr {$array_top + [u 6.4]}]]
+set array_y1 [expr {$array_y0 + ($gain_rows - 1) * $pitch_y + $cy1 - $cy0}]
+set unit_first [expr {$array_y0 + ($cy1 - $cy0) / 2}]
+set unit_last [expr {$array_y1 - ($cy1 - $cy0) / 2}]
+set bus_gain [list gainp [expr {$array_y0 - [u 1.5]}] gainn [expr {$array_y1 + [u 1.5]}]]
+set bus_sum [list sump [expr {$array_y1 + [u 3.6]}] sumn [expr {$array_y0 - [u 3.6]}]]
 for {set column 0} {$column < $gain_columns} {incr column} {
     set side [expr {(($column + 1) / 2) % 2 ? "n" : "p"}]
     set ox [expr {$array_x0 + $column * $pitch_x - $cx0}]
@@ -564,15 +559,18 @@ for {set column 0} {$column < $gain_columns} {incr column} {
         box values [expr {$ox + $cx0}] [expr {$oy + $cy0}] [expr {$ox + $cx0}] [expr {$oy + $cy0}]
         getcell $unit
     }
-    # Bottom plates joined down the column, out to the gain bus
+
+    # Bottom plates joined along the column, out to the gain bus
     set mx [expr {$ox + ([lindex $plate 0] + [lindex $plate 2]) / 2}]
     set by [dict get $bus_gain gain$side]
-    rect metal3 [expr {$ox + $m3x0}] [expr {$by - 40}] [expr {$ox + $m3x1}] [expr {$array_top - $pitch_y + $cy1 - $cy0}]
+    rect metal3 [expr {$ox + $m3x0}] [expr {min($by - 40, $array_y0)}] [expr {$ox + $m3x1}] [expr {max($by + 40, $array_y1)}]
     via via2 $mx $by 28 28
-    # Top plates joined on metal4, up to the summing bus
-    set ty [dict get $bus_sum sum$side]
+
+    # Top plates joined on metal4, out to the summing bus
     # Keep the strap narrow over the bottom plates, where it couples to them.
-    rect metal4 [expr {$mx - [u 0.2]}] [expr {$array_y0 + $pitch_y / 2}] [expr {$mx + [u 0.2]}] [expr {$ty}]
+    set ty [dict get $bus_sum sum$side]
+    set from [expr {$side eq "p" ? $unit_first : $unit_last}]
+    rect metal4 [expr {$mx - [u 0.2]}] $from [expr {$mx + [u 0.2]}] $ty
     rect metal4 [expr {$mx - [u 0.7]}] [expr {$ty - [u 0.7]}] [expr {$mx + [u 0.7]}] [expr {$ty + [u 0.7]}]
     via via4 $mx $ty 118 118
 }
@@ -585,7 +583,7 @@ set cap_pairs {
     {XCDA demp XCDB demn vss reservoir_cap_w}
     {XCHA outp XCHB outn vss hold_cap_w}
 }
-set cap_y [expr {[dict get $bus_sum sumn] + [u 4.0]}]
+set cap_y [expr {[dict get $bus_sum sump] + [u 4.0]}]
 set cap_links {}
 foreach pair $cap_pairs {
     lassign $pair - net_a - net_b bottom_net size
