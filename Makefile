@@ -26,6 +26,7 @@ spice/gostrel_cdac.spice: scripts/gen_cdac.tcl
 	tclsh scripts/gen_cdac.tcl
 
 # CCCA layout, drawn by Magic from the kit's device generators
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CCCA_GDS := build/layout/gostrel_ccca.gds
 
@@ -50,7 +51,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off, every configuration in signoff/
-signoff: all
+signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; \
