@@ -358,13 +358,18 @@ mosdev XMHBp pl $hold_w $chop_p_l 0 {demn holdd outn vdd}
 # Rows: pairs of rows around one routing channel, the lower facing up, the upper flipped.
 # Each side is mirrored about its middle where the two halves of the circuit meet.
 set bands {
-    {{DUMMY0 XMIA0 XMIB0 XMIB1 XMIA1 DUMMY1 | XMT XMKA XMCA XMNA XMNB XMCB XMKB XMB0 XMB1 XMB6}
-     {DUMMY2 XMIB2 XMIA2 XMIA3 XMIB3 DUMMY3 | XMB4 XMB5 XMFA XMFB XMFT XMFF}}
+    {{DUMMY0 XMIA0 XMIB0 XMIB1 XMIA1 DUMMY1}
+     {DUMMY2 XMIB2 XMIA2 XMIA3 XMIB3 DUMMY3}}
+    {{XMT XMKA XMCA XMNA XMNB XMCB XMKB XMB0 XMB1 XMB6}
+     {XMB4 XMB5 XMFA XMFB XMFT XMFF}}
     {{XMSA XMSB | XMPA XMPB XMB2 XMB3 XMB7 XMB8 XMFC XMFD XMFE}
      {XMOAn XMOAp XMOCn XMOCp XMHAn XMHAp XMHBp XMHBn XMODp XMODn XMOBp XMOBn}}
     {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn}
      {XMZI1n XMZI1p XMZI2n XMZI2p XMHI1n XMHI1p XMHI2n XMHI2p XMDTn XMDTp XMD1n XMD1p XMD2n XMD2p XMD3n XMD3p XRSA XRSB}}
 }
+
+# Guard rings by band, each tied to vss from its left side into the band's channel
+set ring_bands {pair 0 source 2}
 
 # Placement and channels
 
@@ -497,24 +502,29 @@ set band_index 0
 foreach band $bands {
     puts "layout: band $band_index"
     lassign $band lower upper
+    set rings [lmap {ring index} $ring_bands {expr {$index == $band_index ? $ring : [continue]}}]
     set lower_top [expr {$y + [row_height $lower]}]
     set lower_pins [lay_row $lower 0 $lower_top]
-    if {$band_index == 1} {
-        lappend lower_pins [ring_tie [guard_ring [dict get $ring_boxes source] [u 1.2]] [expr {$lower_top - [u 0.6]}]]
-    }
     set lower_nets [nets_of $lower_pins]
+    if {[llength $rings] && [lsearch $lower_nets vss] < 0} {lappend lower_nets vss}
+
+    # Nets of the upper row, from its cells' pins
     set upper_cell_pins {}
     foreach name $upper {
         if {$name ne "|"} {set upper_cell_pins [concat $upper_cell_pins [lindex [dict get $devices $name] 1]]}
     }
     set upper_nets [nets_of $upper_cell_pins]
+
+    # Channel between the rows: the lower row's tracks, then the upper row's
     set channel0 [expr {$lower_top + [u 2.0]}]
     set count [expr {[llength $lower_nets] + [llength $upper_nets]}]
     set upper_bottom [expr {$channel0 + ($count - 1) * [u $track_pitch] + [u 2.0]}]
     set upper_pins [lay_row $upper 1 $upper_bottom]
-    if {$band_index == 0} {
-        lappend lower_pins [ring_tie [guard_ring [dict get $ring_boxes pair] [u 1.2]] [expr {$lower_top - [u 0.6]}]]
+    foreach ring $rings {
+        lappend lower_pins [ring_tie [guard_ring [dict get $ring_boxes $ring] [u 1.2]] [expr {$lower_top - [u 0.6]}]]
     }
+
+    # Drops from the pins to their tracks
     set index 0
     foreach side {lower upper} {
         set side_pins [set ${side}_pins]
