@@ -94,6 +94,7 @@ set spine_pitch 2.0
 set ports {sump sumn outp outn chop hold reset ibias vcm vdd vss}
 file mkdir $out_dir/mag
 
+# Microns to internal units
 proc u {x} {return [expr {int(round($x * 200.0))}]}
 
 proc rect {layer x0 y0 x1 y1} {
@@ -109,7 +110,7 @@ proc via {layer x y hx hy} {
 
 # Kit generator cells
 
-# Read back a generated cell's rectangles by layer, in internal units.
+# Rectangles of a generated cell by layer, in internal units
 proc read_mag {path} {
     set shapes [dict create]
     set layer ""
@@ -356,7 +357,7 @@ mosdev XMHBn nl $hold_w $chop_n_l 0 {demn holdb outn vss}
 mosdev XMHBp pl $hold_w $chop_p_l 0 {demn holdd outn vdd}
 
 # Rows: pairs of rows around one routing channel, the lower facing up, the upper flipped.
-# Each side is mirrored about its middle where the two halves of the circuit meet.
+# Where a row holds both halves of the circuit, they mirror each other.
 set bands {
     {{DUMMY0 XMIA0 XMIB0 XMIB1 XMIA1 DUMMY1}
      {DUMMY2 XMIB2 XMIA2 XMIA3 XMIB3 DUMMY3}}
@@ -404,7 +405,7 @@ proc place {name ox oy flip} {
     return $placed
 }
 
-# Lay out one row from x = 0; returns its pins and grows the ring boxes.
+# Lay out one row, returning its pins
 proc lay_row {names flip edge} {
     global devices cells device_gap ring_gap ring_boxes right_edge
     set x 0
@@ -456,7 +457,7 @@ proc nets_of {pins} {
     return $nets
 }
 
-# Guard ring of substrate taps around a box, tied to vss on its left side.
+# Substrate tap ring around a box
 proc guard_ring {box margin} {
     lassign $box x0 y0 x1 y1
     set x0 [expr {$x0 - $margin}]; set y0 [expr {$y0 - $margin}]
@@ -479,6 +480,7 @@ proc guard_ring {box margin} {
     return [list $x0 $y0 $x1 $y1]
 }
 
+# Tie a ring to vss from its left side
 proc ring_tie {ring y} {
     lassign $ring x0
     set px [expr {$x0 - [u 1.0]}]
@@ -488,7 +490,7 @@ proc ring_tie {ring y} {
     return [list vss $px $y]
 }
 
-# Vertical on metal2 from a pin to its track, with the via pair at both ends.
+# Drop a pin to its track on metal2
 proc drop {pin ty} {
     lassign $pin net x y
     via via1 $x $y 26 26
