@@ -588,46 +588,52 @@ for {set column 0} {$column < $gain_columns} {incr column} {
 }
 set array_right [expr {$array_x0 + $gain_columns * $pitch_x}]
 
-# Single capacitors above the array, the two sides of each in one row
+# Single capacitors above the array, in rows that share one bottom-plate net
 puts "layout: single capacitors"
-set cap_pairs {
-    {XCSA rawp XCSB rawn cms sense_cap_w}
-    {XCDA demp XCDB demn vss reservoir_cap_w}
-    {XCHA outp XCHB outn vss hold_cap_w}
+set cap_rows {
+    {cms {XCSA rawp sense_cap_w XCSB rawn sense_cap_w}}
+    {vss {XCHA outp hold_cap_w XCDA demp reservoir_cap_w XCDB demn reservoir_cap_w XCHB outn hold_cap_w}}
 }
 set cap_y [expr {[dict get $bus_sum sump] + [u 4.0]}]
 set cap_links {}
-foreach pair $cap_pairs {
-    lassign $pair - net_a - net_b bottom_net size
-    set size [set $size]
-    set cell [generate sky130_fd_pr__cap_mim_m3_1 [list w $size l $size bconnect 0]]
-    set metal3 [dict get $cells($cell) metal3]
-    set m3x0 [tcl::mathfunc::min {*}[lmap r $metal3 {lindex $r 0}]]
-    set m3y0 [tcl::mathfunc::min {*}[lmap r $metal3 {lindex $r 1}]]
-    set m3x1 [tcl::mathfunc::max {*}[lmap r $metal3 {lindex $r 2}]]
-    set m3y1 [tcl::mathfunc::max {*}[lmap r $metal3 {lindex $r 3}]]
-    lassign [dict get $cells($cell) bbox] bx0 by0 bx1 by1
-    lassign [lindex [dict get $cells($cell) mimcapcontact] 0] px0 py0 px1 py1
-    set oy [expr {$cap_y + [u 1.5] - $m3y0}]
-    set ox [expr {$array_x0 - $m3x0}]
+foreach cap_row $cap_rows {
+    lassign $cap_row bottom_net caps
+    set base [expr {$cap_y + [u 1.5]}]
+    set row_top $base
+    foreach {name net size} $caps {
+        set size [set $size]
+        set row_top [expr {max($row_top, $base + [u $size] + [u 0.4])}]
+    }
 
     # Bottom plates down to one shared line under the row
     lappend cap_links [list $bottom_net metal3 $array_x0 $cap_y]
+    set x $array_x0
     set rise [u 1.6]
-    foreach net [list $net_a $net_b] {
+    foreach {name net size} $caps {
+        set size [set $size]
+        set cell [generate sky130_fd_pr__cap_mim_m3_1 [list w $size l $size bconnect 0]]
+        set metal3 [dict get $cells($cell) metal3]
+        set m3x0 [tcl::mathfunc::min {*}[lmap r $metal3 {lindex $r 0}]]
+        set m3y0 [tcl::mathfunc::min {*}[lmap r $metal3 {lindex $r 1}]]
+        set m3x1 [tcl::mathfunc::max {*}[lmap r $metal3 {lindex $r 2}]]
+        set m3y1 [tcl::mathfunc::max {*}[lmap r $metal3 {lindex $r 3}]]
+        lassign [dict get $cells($cell) bbox] bx0 by0 bx1 by1
+        lassign [lindex [dict get $cells($cell) mimcapcontact] 0] px0 py0 px1 py1
+        set ox [expr {$x - $m3x0}]
+        set oy [expr {$base - $m3y0}]
         box values [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx0}] [expr {$oy + $by0}]
         getcell $cell
         set cx [expr {$ox + ($m3x0 + $m3x1) / 2}]
-        rect metal3 [expr {$cx - [u 1.0]}] [expr {$cap_y - 60}] [expr {$cx + [u 1.0]}] [expr {$oy + $m3y0 + [u 0.5]}]
+        rect metal3 [expr {$cx - [u 1.0]}] [expr {$cap_y - 60}] [expr {$cx + [u 1.0]}] [expr {$base + [u 0.5]}]
 
         # Top plate up past the bottom plate to its via, since a via4 may not sit on the plate contact
         set tx [expr {$ox + ($px0 + $px1) / 2}]
-        set ty [expr {$oy + $m3y1 + $rise}]
+        set ty [expr {$row_top + $rise}]
         rect metal4 [expr {$tx - 140}] [expr {$oy + $py1 - 100}] [expr {$tx + 140}] [expr {$ty + 140}]
         via via4 $tx $ty 118 118
         lappend cap_links [list $net metal5 $tx $ty]
         set rise [expr {$rise + [u 3.4]}]
-        set ox [expr {$ox + $m3x1 - $m3x0 + [u 6.0]}]
+        set x [expr {$x + $m3x1 - $m3x0 + [u 6.0]}]
     }
     set cap_y [expr {$ty + [u 2.4]}]
 }
