@@ -449,12 +449,14 @@ proc row_height {names} {
     return $h
 }
 
+# Nets of some pins; summing nodes go first, each between vss shield tracks
 proc nets_of {pins} {
     set nets {}
     foreach pin $pins {
         if {[lsearch $nets [lindex $pin 0]] < 0} {lappend nets [lindex $pin 0]}
     }
-    return $nets
+    if {"sump" ni $nets} {return $nets}
+    return [concat {vss sump vss sumn vss} [lmap net $nets {expr {$net in {vss sump sumn} ? [continue] : $net}}]]
 }
 
 # Substrate tap ring around a box
@@ -527,16 +529,26 @@ foreach band $bands {
     }
 
     # Drops from the pins to their tracks
+    # A net's second and later tracks in one side are shields across the side's width.
     set index 0
     foreach side {lower upper} {
         set side_pins [set ${side}_pins]
+        set done {}
         foreach net [set ${side}_nets] {
             set ty [expr {$channel0 + $index * [u $track_pitch]}]
             set xs {}
             foreach pin $side_pins {
-                if {[lindex $pin 0] eq $net} {drop $pin $ty; lappend xs [lindex $pin 1]}
+                if {$net in $done} {
+                    lappend xs [lindex $pin 1]
+                } elseif {[lindex $pin 0] eq $net} {
+                    drop $pin $ty
+                    lappend xs [lindex $pin 1]
+                }
             }
-            dict lappend tracks $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty]
+            if {[llength $xs]} {
+                dict lappend tracks $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $ty]
+            }
+            lappend done $net
             incr index
         }
     }
