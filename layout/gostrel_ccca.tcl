@@ -7,13 +7,13 @@ set bias_w 3.2
 set bias_l 1
 set ref_p_w 6.25
 set ref_p_l 1
-set ncas_ref_w 2.6667
+set ncas_ref_w 8
 set ncas_ref_l 0.5
-set nsink_ref_w 2.8
+set nsink_ref_w 4
 set nsink_ref_l 4
-set pcas_ref_w 8
+set pcas_ref_w 24
 set pcas_ref_l 0.7
-set psrc_ref_w 5
+set psrc_ref_w 8.5
 set psrc_ref_l 3
 
 set pair_w 60
