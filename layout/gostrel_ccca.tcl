@@ -30,7 +30,7 @@ set pcas_w 120
 set pcas_l 0.7
 set ncas_w 40
 set ncas_l 0.5
-set sink_w 17
+set sink_w 9
 set sink_l 4
 set cmfb_sink_w 19.2
 set cmfb_sink_l 4
