@@ -13,7 +13,7 @@ set nsink_ref_w 4
 set nsink_ref_l 4
 set pcas_ref_w 24
 set pcas_ref_l 0.7
-set psrc_ref_w 8.5
+set psrc_ref_w 9.2
 set psrc_ref_l 3
 
 set pair_w 60
