@@ -47,6 +47,7 @@ XCIP28 sump inp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIP29 sump inp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIP30 sump inp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIP31 sump inp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
+Ccontact_p sump inp 54.4f $ top-plate contacts of 32 drawn units, 1.7 fF each as on the C_GAIN array
 XCIN0 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIN1 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIN2 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
@@ -79,6 +80,7 @@ XCIN28 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIN29 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIN30 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
 XCIN31 sumn inn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93
+Ccontact_n sumn inn 54.4f $ top-plate contacts of 32 drawn units, 1.7 fF each as on the C_GAIN array
 
 Xccca sump sumn outp outn chop hold reset ibias vcm vdd vss gostrel_ccca
 

@@ -11,6 +11,14 @@ set fine_count 32
 set coarse_side 5.93
 set fine_side 2
 
+# Set the top-plate contact estimate of an undrawn unit (fF)
+# The extracted C_GAIN array of the drawn CCCA holds 109 fF from each summing node
+# to its gain bus, 1.7 fF a unit, beside the MIM model. The DAC units would be drawn
+# the same way, so each carries the same estimate, scaled by area for the fine units,
+# and the DAC to C_GAIN ratio is compared like for like.
+set coarse_contact 1.7
+set fine_contact 0.19
+
 # Set device sizes (W L in um, then an optional threshold flavour)
 set coarse_buffer_n {12 0.15}
 set coarse_buffer_p {28 0.15}
@@ -46,18 +54,21 @@ proc inverter {prefix in out size_n size_p reason} {
 # The element bits come from registers on the delayed clock, so the element
 # needs no delay stage of its own.
 proc element {k kind} {
-    global coarse_side fine_side
+    global coarse_side fine_side coarse_contact fine_contact
     foreach name {buffer_n buffer_p driver_n driver_p} {
         global ${kind}_$name
         set $name [set ${kind}_$name]
     }
     set side [set ${kind}_side]
+    set contact [set ${kind}_contact]
     set lines [list "* [string totitle $kind] element $k"]
     lappend lines {*}[inverter XN${k} b$k platen$k $buffer_n $buffer_p "drives the N plate and the P plate driver gate"]
     lappend lines {*}[inverter XP${k} platen$k platep$k $driver_n $driver_p "fast so the P plate lags the N plate little"]
     set reason [expr {$kind eq "coarse" ? "8 Cu with the edge term" : "one Cu"}]
     lappend lines "XCP$k sump platep$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side \$ $reason"
     lappend lines "XCN$k sumn platen$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side \$ $reason"
+    lappend lines "Ccontact_p$k sump platep$k ${contact}f \$ top-plate contact estimate"
+    lappend lines "Ccontact_n$k sumn platen$k ${contact}f \$ top-plate contact estimate"
     return [join $lines \n]
 }
 

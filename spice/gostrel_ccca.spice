@@ -252,15 +252,4 @@ XCGN61 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
 XCGN62 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
 XCGN63 sumn gainn sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
 
-* Wire estimates
-Cwire_sump sump vss 40f $ summing node across the gain array
-Cwire_sumn sumn vss 40f $ summing node across the gain array
-Cwire_gainp gainp vss 80f $ gain array bottom plates
-Cwire_gainn gainn vss 80f $ gain array bottom plates
-Cwire_rawp rawp vss 50f $ OTA output to the choppers
-Cwire_rawn rawn vss 50f $ OTA output to the choppers
-Cwire_demp demp vss 60f $ chopper to the hold switch
-Cwire_demn demn vss 60f $ chopper to the hold switch
-Cwire_phase0 phase0 vss 60f $ chopper clock line
-Cwire_phase1 phase1 vss 60f $ chopper clock line
 .ends gostrel_ccca
