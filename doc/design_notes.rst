@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the fix.
-Figures are schematic simulations at tt unless a corner is named.
+Each note is a failure met while building the channel, with its cause and the fix.
+Figures are schematic simulations at tt unless a corner or the extracted layout is
+named.
 
 Logic co-simulation
 -------------------
@@ -104,7 +105,63 @@ Chop-edge kick
 
 Chop delay
    Copying the CDAC's slow stage gave 3.9 ns at ss_cold behind the heavier chopper
-   buffers. L = 4.5 um and a 2.1 um pfet give 2.1 to 2.7 ns there.
+   buffers. L = 4.5 um and a 2.1 um pfet gave 2.1 to 2.7 ns there. The stage is gone
+   since the register clock carries the designed delay.
+
+Noise above the limit at 85 C
+   The pair had 400 uA of the 750 uA, and the CMFB share of the sinks at L = 2 um gave
+   23 % of the noise, mostly flicker (22.3 nV/rtHz at ss_hot, 22.7 at ff_hot). The
+   tail now carries 540 uA into a pair at L = 0.25 um, which keeps the summing node
+   light, and the sinks carry about 31 uA at L = 4 um. ``ccca_noise`` reads 12.5, 11.6,
+   15.8 and 14.9 nV/rtHz at tt, ss_cold, ss_hot and ff_hot. At tt the input pair gives
+   53 % of the noise power, the folding sources 19 %, the CMFB sinks 11 %, the
+   switches 11 % and the fixed sinks 5 %.
+
+CMFB margin lost with the smaller sink share
+   A 19 uA share at L = 2 um left 43 deg at ff_hot and no unity crossing at ss_cold.
+   The share at W = 19.2, L = 4 um, with its diode scaled the same way, gives 73 to
+   106 deg.
+
+Tail in triode at ss_cold
+   A 560 uA tail in W = 84 um had -19 mV of vds - vdsat. The reference diode and every
+   mirror copied from it are twice as wide, which leaves +33 mV at ss_cold and +16 mV
+   at ss_hot. The margin is thin and has not been run under mismatch.
+
+Offset bench bounded by gmin
+   At gmin = 1e-15 S the ss_cold bias element (6e-15 S) was still set by the gmin on
+   each junction. ``ccca_offset`` runs at gmin = 1e-18 S and prints the element's
+   conductance beside the junction leakage. With its operating point forced to fail,
+   ngspice fell back to a transient one and printed a passing offset, so the bench
+   prints 1000 mV when the summing-node and raw-output offsets disagree by more than
+   1 mV.
+
+Summing-node bias rectified the chop-edge kicks
+   With full scale held, each summing node swings from about 0.87 V to 1.83 V at one
+   chop edge and to 0.07 V at the next. In the old element an upward kick
+   forward-biased the summing node's p+ drain into the shared well, and only the
+   zero-bias channel current came back. Each device's well now sits on its own outer
+   terminal, so kicks of either sign reverse-bias every well junction. The walk bench
+   accelerates the walk with a threshold shift of the bias devices, which also speeds
+   their return path, so it cannot show a walk set by forward-biased junctions. A
+   scratch run of the old element in the same bench drifted only 1.1 mV.
+
+Cascodes out of saturation at code 1.125
+   With the new currents the cascode bias diodes ran at 2.5 to 3 times the cascodes'
+   current density, so the nmos cascode had -20 mV at ss_cold and the pmos cascode
+   -60 mV at ff_hot. Diodes at the cascodes' density and wider sink and source
+   references leave +16.4 mV (ss_cold) and +19.5 mV (ff_hot) in ``ccca_swing``.
+
+First planted fault not caught
+   Crossing each bias element to the other side's raw output makes the DC feedback
+   positive, but the operating point finds the unstable balance and the offset reads
+   -4.96 mV. The planted fault returns both bias elements to VCM instead.
+
+Chop-rate ripple at the held output
+   With +0.5 FS held in the whole channel (``hold`` at tt), the first half-frame after
+   every second chop edge reads about 130 mV low at the bridge output, and the
+   summing-node common mode rises by 1.5 to 2 mV a frame. A 26-period window spans two
+   chop periods, so the ripple leaves the window mean, but the mean still moves by
+   0.35 % of full scale against the window one frame earlier. The cause is not found.
 
 Loop filter and triangle amplifier
 ----------------------------------
@@ -121,6 +178,16 @@ Integrator 2 unstable with a series R_z
    R_z and the amplifier's 1.3 pF input capacitance made a pole near 200 kHz and left
    15 deg. The zero now comes from a feedforward capacitor from integrator 1's output
    to integrator 2's input, at R2 times Cff, with a high-frequency gain of Cff/C2.
+
+Filter stability on a hand copy
+   ``filter_loop`` copied the filter network by hand and tied the feedforward
+   capacitor's far end to VCM. In the product it hangs on integrator 2's input, which
+   amplifier 2 does not hold near its 35 to 40 MHz crossover. The filter and the
+   triangle now hold their networks as subcircuits of their own, and the bench breaks
+   each loop on them with the product comparators as load. Integrator 1 reads
+   77.9 deg at tt (72.6 on the copy) and 68.7 deg at ss_cold. An operating point that
+   had fallen back to a transient put an output 0.89 V off VCM, so the bench fails
+   when any amplifier output is more than 50 mV from VCM.
 
 Loop break read wrong gains
    Voltage injection alone misread the loop gain where high-impedance networks drive
@@ -152,7 +219,64 @@ Bridge dead time
    Skewed sensing inverters alone gave 0.46 to 0.58 ns. A long lvt device on the
    turn-off edge of each sensing inverter gives 1.2 to 2.25 ns over the corners.
 
+Comparator at full scale under mismatch
+   At sf and -20 C the comparator's summing-node diodes and gain-stage mirrors, standard
+   pfets, needed about 1.26 V for 10 uA, so the n pair that works at the high common
+   mode ran in triode and 15 of 30 mismatch samples never switched at full scale.
+   Low-threshold pfets of the same size put the summing nodes at 0.81 V. All 30 samples
+   then hold (worst 4.40 ns rise, 5.09 ns fall), and at tt the full-scale delays
+   fall from 2.90 / 2.50 to 2.05 / 1.51 ns.
+
+Power-down current read during start-up
+   The first cut averaged the first 3 us after a ``uic`` start, which counted the
+   charging of floating nodes. The bench now starts from the operating point, runs
+   1 s with Gear integration (the trapezoidal rule rang at 20 ms steps) and fails
+   unless two late windows agree within 0.1 %. It reads 154 uA at ff_hot, 103 uA of it
+   in the bridge's high-side switches and 46 uA in the CDAC drivers.
+
 Comparator input range
    At a full-scale crossing one input pair sits near VCM + 0.36 V and the other near
    VCM - 0.36 V, so no single-polarity pair covers both at ss_cold. The comparator has
    n and p pairs, with the p-pair currents folded onto the n-pair loads.
+
+CCCA layout
+-----------
+
+Split gates
+   Short-channel fingers got gate contacts alternately top and bottom, and only the
+   top ones were joined, so LVS saw 47 nfet_01v8_lvt against 19. A bottom strap is
+   joined to the top one on metal2 outside the ring.
+
+Width rounding
+   Tcl's integer division (215/20 = 10) drew the folding sources at W = 200 against
+   215. Finger widths are computed in floating point.
+
+Ports off their metal
+   On single-track nets (chop, hold, reset, vcm) the label sat off the short metal4
+   column, and on the summing and output nets it landed on a via4 that Magic moved. Each
+   column has a minimum length and its label near the foot.
+
+Paint in the wrong cell
+   Generating a device mid-script switched Magic's edit cell, so later paint went into
+   a capacitor cell. The script restores the edit cell after each generation.
+
+Magic's via1 rule
+   Magic reported 3,040 via1 errors that KLayout did not, because the via box is wider
+   than a 0.23 um strip. Each via1 has a metal1 pad 0.03 um longer.
+
+MIM spacing and top-plate vias
+   The kit unit's metal3 reaches its bottom-contact strip (capm.2b, capm.11, met3.2),
+   so the column pitch is 9.4 um. A via4 on the top-plate contact cut the contact, so
+   a metal4 extension off the plate carries it.
+
+Tap ring against the pfet wells
+   The ring sat too close to the pfet wells (tap.11, difftap.3, nsdm.2) and left li.5
+   errors at its corners. It has a 1.2 um margin and a wider li ring.
+
+Extracted gain 2.3 % low
+   Magic extracts 109 fF from each summing node to its gain bus, 1.7 fF for each unit
+   beside the MIM model, mostly the metal4 top-plate contact over the metal3 bottom
+   plate. Against schematic input capacitors the CCCA's own gain row read -2.6 % at tt.
+   The undrawn CDAC units and the gain bench's input units now carry the same estimate,
+   so the ratio is compared like for like, and ``ccca_gain`` reads -0.33 % at tt and
+   -0.41 % at ff_hot on the extracted layout.
