@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac layout layout-plot test signoff check demo full-scale accuracy mismatch crossed-corners lint clean
+.PHONY: all logic cdac layout ccca-extracted layout-plot test signoff check demo full-scale accuracy mismatch crossed-corners lint clean
 
-all: logic cdac layout
+all: logic cdac layout ccca-extracted
 
 # Logic for co-simulation
 logic: $(LOGIC_VVP)
@@ -39,6 +39,15 @@ $(CCCA_GDS): layout/gostrel_ccca.tcl
 	    || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^layout done" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	@grep "^layout" build/layout/magic.log
+
+# CCCA netlist with the layout's capacitance, for the channel's benches
+CCCA_EXTRACTED := build/extracted/gostrel_ccca_named.spice
+
+ccca-extracted: $(CCCA_EXTRACTED)
+
+$(CCCA_EXTRACTED): $(CCCA_GDS) spice/gostrel_ccca.spice scripts/ccca_extracted.tcl signoff/ccca.toml
+	signoff extract signoff/ccca.toml gostrel_ccca
+	tclsh scripts/ccca_extracted.tcl spice/gostrel_ccca.spice build/extracted/gostrel_ccca.spice $@
 
 # Layout plot for the documentation, generated and committed
 layout-plot: doc/ccca_layout.png

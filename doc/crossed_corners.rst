@@ -55,8 +55,8 @@ runs once at each of them, outside CI.
 
 The skewed crossings sf_cold and fs_cold only bear on circuits where an n and a p
 device share one job, so only the switch and comparator benches run there:
-bridge_switch, comparator_delay and ccca_settle (the CCCA's chopper and hold
-switches). They run at -20 C and 1.62 V, where a transmission gate near VDD/2 is
+bridge_switch, comparator_delay, ccca_settle (the CCCA's chopper and hold
+switches) and frame_timing (the register clock delay against the hold path). They run at -20 C and 1.62 V, where a transmission gate near VDD/2 is
 weakest.
 
 Running the sweep
@@ -76,15 +76,14 @@ last runs again without simulating. The sweep takes about 35 CPU-minutes, half o
 it in ccca_settle.
 
 A limit marked budget is a design target from the architecture, not a row of the
-sign-off, and a miss there does not fail the script. The cdac_delay bench is not in
-the sweep yet, because it is being rewritten.
+sign-off, and a miss there does not fail the script.
 
 Results
 -------
 
-The figures below are from the schematics of commit 64b4e98, made with
-``make crossed-corners``. The CCCA figures come from the CCCA netlist of that commit
-and must be run again when the CCCA changes.
+The figures below are from the schematics of commit 1bd9c71 (the CCCA as a schematic
+with its estimated wire loads, before it was drawn), made with
+``make crossed-corners``.
 
 .. list-table::
    :header-rows: 1
@@ -242,90 +241,102 @@ and must be run again when the CCCA changes.
    * - ccca_settle
      - settle_ns
      - <= 250 (ccca_settling)
-     - 17.67
-     - 32.87
-     - 15.75
-     - 15.85
-     - 29.25
-     - 21.63
-     - 16.95
+     - 41.51
+     - 74.21
+     - 38.31
+     - 42.61
+     - 62.81
+     - 45.71
+     - 39.81
    * - ccca_noise
      - noise_nv
      - <= 20 (ccca_noise)
-     - 17.21
-     - 14.82
-     - 23.36 MISS
-     - 22.77 MISS
-     - 22.1 MISS
+     - 10.61
+     - 10.27
+     - 15.59
+     - 15.98
+     - 14.57
      - -
      - -
    * - ccca_loop
      - pm_deg
      - >= 60 (ccca_phase_margin)
-     - 84.58
-     - 83.8
-     - 81.32
-     - 78.53
-     - 84.28
+     - 83.63
+     - 82.25
+     - 81
+     - 77.59
+     - 83.27
      - -
      - -
    * - ccca_loop
      - cm_pm_deg
      - >= 45 (ccca_cm_phase_margin)
-     - 71.94
-     - 81.65
-     - 68.32
-     - 88.07
-     - 67.45
+     - 73.42
+     - 84.28
+     - 75.97
+     - 101.7
+     - 74.98
      - -
      - -
    * - ccca_offset
      - raw_offset_mv
      - -50 to 50 (ccca_dc_feedback)
-     - 5.918
-     - 24.19
-     - 4.945
-     - 5.211
-     - 4.959
+     - 4.949
+     - 1000 MISS
+     - 4.891
+     - 4.923
+     - 4.902
      - -
      - -
+   * - ccca_swing
+     - cascode_margin_mv
+     - >= 0 (ccca_swing_margin)
+     - 108.9
+     - 36.44
+     - -38.94 MISS
+     - -35.16 MISS
+     - 9.738
+     - -
+     - -
+   * - frame_timing
+     - lead_min_ns
+     - >= 1 (frame_timing_lead_min)
+     - 1.037
+     - 1.46
+     - 1.722
+     - 2.548
+     - 1.301
+     - 2.067
+     - 1.703
+   * - frame_timing
+     - lead_max_ns
+     - <= 3 (frame_timing_lead_max)
+     - 1.189
+     - 1.642
+     - 1.953
+     - 2.821
+     - 1.485
+     - 2.273
+     - 1.914
 
-Every row holds at every crossing except ccca_noise, which misses at all three hot
-crossings. The worst of them, 23.4 nV/rtHz at ff_hot_1v62, is above the 22.7 nV/rtHz
-of the ff_hot corner, so the low supply adds to the noise at 85 C. The row is already
-open for the ff_hot and ss_hot corners.
+What failed
+-----------
 
-The raw CCCA offset at ss_cold_1v98 (24.2 mV, against about 5 mV elsewhere) equals
-the 24.2 mV that the design review (Review of the first cut) reports at the ss_cold
-corner and traces to ngspice's gmin on the summing-node junctions. It was not examined further
-here, and it means little until the bench runs with a smaller gmin.
+Every row holds at every crossing except these:
 
-The budget misses are small and leave every row met. The amplifier's open-loop gain
-falls to 69.0 dB at ff_hot_1v62 and its gain-bandwidth to 29.5 MHz with 1 pF at
-ff_hot_high_rc, while filter_loop keeps more than 74 deg of phase margin at both. The
-bridge's dead times fall to 0.97 ns and 1.00 ns at ff_cold_1v98, where every gate
-edge is fastest, and stay positive.
+* ``ccca_swing`` (code 1.125 held): the least cascode vds - vdsat is -38.9 mV at
+  ff_hot_1v62 and -35.2 mV at ss_hot_low_rc. At 1.62 V and 85 C the output stage
+  does not keep its cascodes saturated at code 1.125, and the locked ss_hot corner
+  reads -37.5 mV on the extracted layout too. The row ``ccca_swing_margin`` is held
+  at every locked corner and stands on the pending list.
+* ``ccca_offset`` at ss_cold_1v98 prints 1000 mV, its flag for a summing node that
+  is not where the DC feedback puts it: the summing node and the raw output differ by
+  1.34 mV against the bench's 1 mV bound, because the bias element's 6e-15 S meets
+  4.5e-18 A of junction leakage there. It stands on the pending list.
 
-The comparator was changed after the first sweep, because it failed under mismatch
-at sf_cold. You can run the 30 samples of any crossing with::
-
-    make crossed-corners
-    tclsh scripts/mismatch.tcl --config build/crossed_corners/gostrel.toml --corner sf_cold --bench comparator_delay
-
-With its summing-node diodes and gain-stage mirrors on standard pfets (commit
-d3892d3), the comparator's full-scale fall took 5.9 ns at sf_cold, more than twice
-its 2.5 ns at tt. Under mismatch at sf_cold the measure found no output edge for one
-of the full-scale crossings in 15 of the 30 samples, and 11 of the other 15 took
-longer than 8 ns to rise (up to 16.1 ns). The delays correspond to an input offset of
-up to about 270 mV at full scale, against a margin of 162 mV between full scale
-(0.4 VDD) and the triangle's peak (0.5 VDD) at 1.62 V. A standard pfet diode at 10 uA
-needs about 1.26 V there, so the summing nodes sat near 0.36 V and the n pair that
-must work at the high common mode ran in triode. The input stage's gain at full scale
-fell to 0.09 against 0.93 at idle, and a 10 mV threshold shift in one gain-stage device
-moved the full-scale threshold by 95 to 130 mV.
-
-The diodes and mirrors are now pfet_01v8_lvt of the same size. The summing nodes sit
-near 0.81 V at sf_cold, the input stage's gain at full scale is 0.92, and all 30
-samples at sf_cold hold (worst rise 4.4 ns, worst fall 5.1 ns). At tt the 30 samples
-give a worst rise of 4.4 ns and a mean plus three sigma of 5.3 ns, against 7.7 ns and
-8.5 ns before. Each comparator draws up to 5% more supply current (86 uA at ff_hot against 82 uA).
+Design budgets, which are not rows, missed at three crossings: the filter amplifier's
+gain is 69.0 dB at ff_hot_1v62 (budget 70 dB), its unity-gain frequency 29.5 MHz at
+ff_hot_high_rc (budget 30 MHz), and the bridge dead time 0.97 and 1.00 ns at
+ff_cold_1v98 (budget 1 to 3 ns). The filter's stability rows still hold there. The
+earliest element edge leads the hold by 1.04 ns at ff_cold_1v98, inside its row by
+0.04 ns.
