@@ -2,10 +2,12 @@ Design review
 =============
 
 The architecture was reviewed twice by reading and hand calculation, once before
-any design work and once as the first transistor cut began. Each review worked
-concrete cases through the architecture and reported only faults it could show. The table keeps every case that held, its severity, what was done
-and the test or run that now covers it. A case whose part is not built yet stands
-on the pending list in ``signoff/pending``.
+any design work and once as the first transistor cut began, and the first cut
+itself was reviewed once more. Each review worked concrete cases through the design
+and reported only faults it could show. The tables keep every case that held, its
+severity, what was done and the test or run that now covers it. A case whose part
+is not built yet, or whose figure is not met, stands on the pending list in
+``signoff/pending``.
 
 First review
 ------------

@@ -55,7 +55,7 @@ puts $channel "\[\[bench\]\]"
 puts $channel "name = \"$name\""
 puts $channel "deck = \"$folder/$name.sp\""
 puts $channel "post = \"$post\""
-puts $channel "minutes = 90"
+puts $channel "minutes = 240"
 close $channel
 
 # Run it

@@ -30,50 +30,66 @@ the whole-channel decks through ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Figures are from schematic simulations at tt (1.8 V, 27 C) unless stated. No layout
-is drawn yet, so no figure is extracted, and the real-number model does not exist yet.
-Rows not met or not built stand in `signoff/pending`.
+Figures come from the schematic, with the CCCA as its drawn layout's extracted
+netlist where the table says extracted. The real-number model does not exist yet,
+so no figure comes from it. Rows not met or not built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from `signoff run signoff/gostrel.toml` on the schematic, with the
-whole channel as transistors and the logic co-simulated. The function and gain rows
-come from `signoff sim signoff/gostrel.toml function --corner C` on the same netlists,
-after that run had lost the staircase's record (see the design notes). Worst
-means the worst of tt, ss_cold, ss_hot and ff_hot.
+RESULTS_TABLE
 
-| Row | Limit | tt | Worst corner | Status |
+### Whole-channel runs
+
+The register clock delay (`gostrel_clock`) replaced a slow stage in each of the 64
+CDAC elements, which left 256 element-driver MOSFETs of the first cut's 512. A fast
+falling edge in that delay cut the Newton iterations of a 1 us slice by a fifth. The
+decks add KLU, loose truncation and convergence tolerances, device bypass and a 5 ns
+step cap (`benches/channel_speed.inc`), and each prints its CPU time as `cpu_minutes`.
+
+CPU_TABLE
+
+ACCURACY_TEXT
+
+### Block mismatch
+
+`make mismatch` runs 30 fixed-seed samples at tt of the benches where matching
+matters. This table is from the schematic with the comparator and CCCA of commit
+f95ca44, before the CCCA was drawn. No sample failed.
+
+| Figure | Limit | Worst | Mean | Sigma |
 |---|---|---|---|---|
-| function_typical, worst level error | at most 2 % FS | 1.06 % | | met |
-| function, worst level error | at most 2 % FS | 1.06 % | 1.23 % (ff_hot) | met |
-| gain at +0.5 FS | within 2 % | +1.84 % | +2.13 % (ss_hot) | not met at ss_hot |
-| wake-up at idle | at most 30 us | 0 us | 0 us | met |
-| pop during wake-up | at most 20 mV | 0.048 mV | 0.048 mV (tt) | met |
-| wake-up and pop, three mismatch samples | 30 us, 20 mV | | 10.5 us, 3.4 mV | met |
-| supply current at idle | at most 2.4 mA | 1.70 mA analog | | open: the logic's share from the flow is missing |
-| CCCA noise referred to the DAC, at 384 kHz | at most 20 nV/rtHz | 18.8 | 22.7 (ff_hot) | not met at ss_hot and ff_hot |
-| CCCA settling after the dead-band | at most 250 ns | 21.3 ns | 25.5 ns (ss_cold) | met |
-| CCCA phase margin | at least 60 deg | 82.9 | 78.4 (ss_cold) | met |
-| CCCA common-mode phase margin | at least 45 deg | 76.3 | 66.0 (ff_hot) | met |
-| loop filter amplifier phase margin | at least 60 deg | 72.6 | 66.6 (ss_cold) | met |
-| loop filter common-mode phase margin | at least 45 deg | 80.3 | 76.0 (ff_hot) | met |
-| bias start-up | at most 5 us | 0.57 us | 0.71 us (ss_hot) | met |
-| power-down current (stretch) | at most 1 uA at ff_hot | | 166 uA (ff_hot) | not met |
-| CCCA DC feedback, raw offset for 5 mV (own row) | within 50 mV | 5.5 mV | 24.2 mV (ss_cold) | met |
-| comparator delay at full scale (own rows) | at most 8 ns | 2.9 ns | 5.2 ns (ss_cold) | met |
+| CCCA raw offset for 5 mV of pair offset (`ccca_offset`) | within 50 mV | 9.38 mV | 5.56 mV | 1.65 mV |
+| comparator delay at full scale, rising | at most 8 ns | 4.42 ns | 2.26 ns | 1.01 ns |
+| comparator delay at full scale, falling | at most 8 ns | 4.00 ns | 2.48 ns | 0.83 ns |
+| bias start-up | at most 5 us | 0.614 us | 0.572 us | 0.015 us |
 
-The model rows (dynamic range, THD+N, class-D loop phase margin, model agreement),
-the logic's bench and reset test, and the flow's slack and violations have no figure
-yet, because those parts are not built. The summing nodes swing by up to 964 mV from
-their common mode at a chop edge with full scale held (`ccca_settle`, ff_hot).
+### Crossed corners
 
-### Simulation time
+`make crossed-corners` runs each block's shortest bench at the supply, temperature
+and passive corners that the four sign-off corners leave out. The table and what
+failed there are in `doc/crossed_corners.rst`. The CCCA's cascodes leave saturation at
+code 1.125 at 1.62 V and 85 C, and the offset bench flags its summing node at ss,
+-20 C and 1.98 V. Both stand on the pending list.
 
-At tt under the CI load of eight parallel runs, the 32.2 us staircase took 41 CPU-minutes
-and the 36.2 us wake-up 46 CPU-minutes, about 50 CPU-minutes for 40 us. That is over
-the architecture's budget of 8 CPU-minutes. A 0.6 us run sharing the machine with five
-others took 30 CPU-seconds, about 33 CPU-minutes for 40 us. The last local CI run, with four more
-whole-channel runs beside it, took 83 minutes of its 120.
+### Full scale
+
+FULL_SCALE_TEXT
+
+### Drawn CCCA
+
+![CCCA layout](doc/ccca_layout.png)
+
+`make layout` draws the CCCA with Magic from the kit's device generators
+(`layout/gostrel_ccca.tcl`), 229 x 374 um (85,700 um2). `signoff run signoff/ccca.toml`
+finds it DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched
+(215 devices, 11 ports), with 3.8 pF of extracted wiring capacitance. Its own row,
+the closed-loop gain of the block alone with the chopper stopped, reads -0.33 % at
+tt, -0.31 % at ss_cold and -0.41 % at ff_hot on the extracted layout. The planted
+layout fault, a missing via on one C_GAIN top-plate strap, is caught by LVS.
+
+The channel's benches simulate the CCCA's schematic devices with every capacitor of
+Magic's extraction added (`make ccca-extracted`), because Magic renumbers the devices
+and splits them into fingers, and four benches probe or shift a CCCA device by name.
 
 ### Blocks at tt
 
@@ -81,18 +97,18 @@ Each figure is from the schematic at tt, printed by `signoff sim signoff/gostrel
 
 | Block | Bench | Figures at tt |
 |---|---|---|
-| gostrel_cdac | `cdac_delay` | delay 1.74 to 1.90 ns (coarse), 1.36 to 1.66 ns (fine), edges 109 ps, P to N skew 50 ps, 35 uA while rotating |
-| gostrel_ccca | `ccca_offset` | 5.5 mV raw offset for 5 mV of pair offset, chopper stopped |
+| gostrel_clock, gostrel_cdac | `frame_timing` | hold opens 1.54 ns after the MCLK pin edge, element and chopper edges 1.58 to 1.78 ns after it, plate edges 77 ps |
+| gostrel_ccca | `ccca_offset` | 4.9 mV raw offset for 5 mV of pair offset, chopper stopped, 711 uA |
 | gostrel_opamp | `opamp_ac` | 73.2 dB, 36.3 MHz, 33.6 nV/rtHz at 1 kHz, 219 uA |
 | gostrel_triangle | `triangle_amp` | peak differential 0.496 VDD |
-| gostrel_comparator | `comparator_delay` | 2.1 ns at idle, 2.9 ns at full scale, 78 uA |
+| gostrel_comparator | `comparator_delay` | 2.05 ns rising and 1.51 ns falling at full scale |
 | gostrel_bridge | `bridge_switch` | 2.1 Ohm (pfet), 2.0 Ohm (nfet), dead time 1.3 to 1.5 ns, 71 uA switching |
 | gostrel_bias | `bias_start` | 10 uA a branch, 0.57 us start-up |
 
 ## Using it
 
 You need the machine's EDA tools on the PATH (ngspice 45 with Icarus Verilog's libvvp,
-Icarus Verilog, Verilator, Yosys), the SKY130 kit under `$PDK_ROOT`, Python 3 with
+Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with
 NumPy and pytest, and the sign-off command `signoff`, which is a tool the project
 needs and does not contain. `signoff run` prints one verdict as its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the
@@ -103,10 +119,12 @@ make demo     # whole channel at tt, code staircase and wake-up, with their figu
 make check    # logic lint, measurement tests, then signoff run on every configuration
 ```
 
-`make demo` takes about an hour and a half of CPU time. `make full-scale` runs the
-whole channel at +FS and -FS, which is too long for CI. `make check` is what CI runs through
-`.ci/run`, which installs the Python packages, prints the pending list and reports
-how long it took.
+`make demo` takes about an hour of CPU time. `make full-scale` runs the whole
+channel at +FS, -FS and code 1.125, `make accuracy` the held +0.5 FS with the decks'
+options and at ngspice's default tolerances, and `make mismatch` and
+`make crossed-corners` the block sweeps, all too long for CI. `make check` is what CI
+runs through `.ci/run`, which installs the Python packages, prints the pending list
+and reports how long it took.
 
 ## Layout of the repository
 
@@ -116,7 +134,8 @@ how long it took.
 | `rtl/` | the channel logic and its co-simulation wrapper |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | the wake-up, pop and staircase measurements in Python |
-| `scripts/gen_cdac.tcl` | writes `spice/gostrel_cdac.spice` |
+| `scripts/` | `gen_cdac.tcl` writes `spice/gostrel_cdac.spice`; the CCCA's extracted netlist, deck variants and the block sweeps |
+| `layout/` | the CCCA's Magic script and its plot |
 | `signoff/` | the sign-off configuration, the copied locked limits and the pending list |
-| `tests/` | tests of the measurements, with their hand-made records in `tests/cases/` |
-| `doc/` | design notes and the design review |
+| `tests/` | tests of the measurements, hand-made records in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design notes, the design review, the crossed corners and the layout plot |
