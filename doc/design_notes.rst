@@ -64,6 +64,26 @@ Loose whole-channel tolerances misplace fast edges
    183 ps. ``frame_timing`` therefore runs at ngspice's default tolerances with a
    0.1 ns step cap, and agrees with a 0.05 ns run within 0.05 ns.
 
+Device bypass broke charge conservation
+   With ``.option bypass=1`` in the whole-channel decks, the idle output grew a
+   chop-rate oscillation after the unmute, from 10 to 150 mV in half-frame means over
+   25 us, the 26-period moving mean left the 2 mV band (``wake`` read 35.7 us at tt),
+   and the summing-node common mode rose by 1.5 to 3 mV a frame. The same 22 us wake
+   at tt without bypass, on the same netlist and step cap, keeps its half-frame means
+   within 6 mV and its moving mean within 1.3 mV. Bypass skips a device's evaluation
+   where its terminals barely move, which loses charge on the floating summing nodes.
+   The decks run without it, at about 40 % more CPU time (20.0 against 14.5
+   CPU-minutes for that wake, beside three other runs).
+
+Whole channel still over its CPU budget
+   Three attempts were recorded against the budget of 15 CPU-minutes per 40 us at tt.
+   The register clock delay replaced the 64 element delay stages (828 to about 570
+   MOSFETs). The fast falling edge in that delay cut the Newton iterations of a 1 us
+   slice by a fifth. Looser reltol (4e-3) or trtol (100) each cut the iterations by
+   about a tenth, but were not adopted while the comparison with ngspice's default
+   tolerances has not run, and device bypass was dropped as above. A 22 us wake at tt
+   took 20.0 CPU-minutes beside three other runs, about 36 per 40 us.
+
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
    code from ``v(vdd)``, but did not save that node, so the code vectors were empty.
@@ -155,13 +175,6 @@ First planted fault not caught
    Crossing each bias element to the other side's raw output makes the DC feedback
    positive, but the operating point finds the unstable balance and the offset reads
    -4.96 mV. The planted fault returns both bias elements to VCM instead.
-
-Chop-rate ripple at the held output
-   With +0.5 FS held in the whole channel (``hold`` at tt), the first half-frame after
-   every second chop edge reads about 130 mV low at the bridge output, and the
-   summing-node common mode rises by 1.5 to 2 mV a frame. A 26-period window spans two
-   chop periods, so the ripple leaves the window mean, but the mean still moves by
-   0.35 % of full scale against the window one frame earlier. The cause is not found.
 
 Loop filter and triangle amplifier
 ----------------------------------

@@ -181,9 +181,11 @@ of the whole channel.
        its 120 minutes.
      - serious
      - One designed delay on the register clock instead of one in each element,
-       a fast falling edge in that delay, device bypass and a 5 ns step cap. Each
-       whole-channel deck prints its CPU time (``cpu_minutes``).
-     - CPU time per run in the README, ``make accuracy`` for the tolerances
+       a fast falling edge in that delay and a 5 ns step cap. Each whole-channel
+       deck prints its CPU time (``cpu_minutes``). Device bypass was tried and
+       dropped, because it lost charge on the summing nodes. The budget is not met.
+     - CPU time per run in the README, pending ``whole_channel_cpu`` and
+       ``accuracy_check``
    * - The pop low-pass started from the first sample, which holds the ``uic``
        power-on ring, so a mismatch sample reported the filter's own decay.
      - serious

@@ -43,8 +43,11 @@ RESULTS_TABLE
 The register clock delay (`gostrel_clock`) replaced a slow stage in each of the 64
 CDAC elements, which left 256 element-driver MOSFETs of the first cut's 512. A fast
 falling edge in that delay cut the Newton iterations of a 1 us slice by a fifth. The
-decks add KLU, loose truncation and convergence tolerances, device bypass and a 5 ns
-step cap (`benches/channel_speed.inc`), and each prints its CPU time as `cpu_minutes`.
+decks add KLU, loose truncation and convergence tolerances and a 5 ns step cap
+(`benches/channel_speed.inc`), and each prints its CPU time as `cpu_minutes`. Device
+bypass would save about a third more, but it loses charge on the CCCA's floating
+summing nodes, and the idle output then grows a chop-rate oscillation (see the
+design notes).
 
 CPU_TABLE
 
