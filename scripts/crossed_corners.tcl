@@ -87,19 +87,7 @@ if {"--report" ni $argv} {
     simulate $config $output/skewed $skewed_benches $skewed_crossings
 }
 
-# Read one figure from a run's log, the last value printed under its name
-proc figure {log name} {
-    if {![file exists $log]} { return "" }
-    set file [open $log]
-    set value ""
-    while {[gets $file line] >= 0} {
-        if {[regexp "^$name = (\\S+)\$" $line -> number] && [string is double -strict $number]} {
-            set value $number
-        }
-    }
-    close $file
-    return $value
-}
+source [file join $root scripts run_logs.tcl]
 
 # Tabulate each figure against its limit
 set misses 0

@@ -79,19 +79,7 @@ if {$simulate} {
     }
 }
 
-# Read one figure from a run's log, the last value printed under its name
-proc figure {log name} {
-    if {![file exists $log]} { return "" }
-    set file [open $log]
-    set value ""
-    while {[gets $file line] >= 0} {
-        if {[regexp "^$name = (\\S+)\$" $line -> number] && [string is double -strict $number]} {
-            set value $number
-        }
-    }
-    close $file
-    return $value
-}
+source [file join $root scripts run_logs.tcl]
 
 # Collect each figure's samples from the run logs
 # The logs hold the samples that signoff leaves out of a row it could not measure.
