@@ -47,7 +47,7 @@ module gostrel_logic #(
         return pattern;
     endfunction
 
-    // Synchronise power-down, asserted at once and released on MCLK
+    // Synchronise power-down, asserted at once and released on the register clock
     always_ff @(posedge mclk_late or posedge pd)
         if (pd)
             pd_sync <= 2'b11;

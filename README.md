@@ -51,7 +51,10 @@ design notes).
 
 CPU_TABLE
 
-ACCURACY_TEXT
+`make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
+again at ngspice's default tolerances with a 1 ns step cap. The reference run did not
+finish within its 90 minutes (83 CPU-minutes beside other runs), so the two are not
+compared yet, and the item stands on the pending list.
 
 ### Block mismatch
 
@@ -76,7 +79,11 @@ code 1.125 at 1.62 V and 85 C, and the offset bench flags its summing node at ss
 
 ### Full scale
 
-FULL_SCALE_TEXT
+`make full-scale` runs the staircase deck with the levels +FS (m_c 32), -FS (m_c 0)
+and code 1.125 (m_c 32, m_f 32). Its one run at tt had device bypass on, which later
+proved to lose charge on the summing nodes, so its figures are not trusted: +FS read
+-1.13 % FS, -FS +0.80 % FS, and code 1.125 -3.03 % FS with its window still moving by
+3.2 % FS in the last frame. The record stands on the pending list.
 
 ### Drawn CCCA
 
