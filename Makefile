@@ -60,10 +60,14 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off, every configuration in signoff/
+# Start half again as many runs as there are cores, so the eleven whole-channel runs
+# share the machine at once instead of leaving three for a second wave.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+
 signoff: all layout
 	@status=0; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; \
+	    echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; exit $$status
 
 check: all lint test signoff
