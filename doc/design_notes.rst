@@ -81,8 +81,9 @@ Whole channel still over its CPU budget
    MOSFETs). The fast falling edge in that delay cut the Newton iterations of a 1 us
    slice by a fifth. Looser reltol (4e-3) or trtol (100) each cut the iterations by
    about a tenth, but were not adopted while the comparison with ngspice's default
-   tolerances has not run, and device bypass was dropped as above. A 22 us wake at tt
-   took 20.0 CPU-minutes beside three other runs, about 36 per 40 us.
+   tolerances has not run, and device bypass was dropped as above. In a local CI run
+   with eight whole-channel runs on eight cores, the 42.1 us staircase took 32.2 to
+   35.9 CPU-minutes and the 36.2 us wake-up 27.3 to 30.6, so 30 to 34 per 40 us.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the

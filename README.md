@@ -30,13 +30,52 @@ the whole-channel decks through ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Figures come from the schematic, with the CCCA as its drawn layout's extracted
-netlist where the table says extracted. The real-number model does not exist yet,
-so no figure comes from it. Rows not met or not built stand in `signoff/pending`.
+Every figure below comes from transistors: the blocks' schematics, with the CCCA as
+its schematic devices plus the capacitance extracted from its drawn layout. The
+real-number model does not exist yet, so no figure comes from it. Rows not met or not
+built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-RESULTS_TABLE
+The figures come from a local run of `.ci/run` on a clean clone of commit 10a5611
+(`signoff run signoff/gostrel.toml`), with the logic co-simulated in every
+whole-channel run. Own rows are the project's, not the specification's.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| function_typical, worst level error | at most 2 % FS | 0.24 % | | | | met |
+| function, worst level error | at most 2 % FS | 0.24 % | 0.49 % | 0.51 % | 0.28 % | met |
+| gain at +0.5 FS | within 2 % | -0.48 % | -0.95 % | -0.60 % | -0.46 % | met |
+| wake-up at idle | at most 30 us | 0 us | 0 us | 0 us | 0 us | met |
+| pop during wake-up | at most 20 mV | 0.18 mV | 0.10 mV | 0.12 mV | 0.00 mV | met |
+| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | MISMATCH_FIGURES | | | | MISMATCH_STATUS |
+| supply current at idle | at most 2.4 mA | 1.68 mA analog | | | | open: the logic's share from the flow is missing |
+| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 12.9 | 11.8 | 16.0 | 15.4 | met |
+| CCCA settling after the dead-band | at most 250 ns | 54.8 ns | 58.8 ns | 61.9 ns | 46.5 ns | met |
+| CCCA phase margin | at least 60 deg | 78.5 | 74.5 | 75.6 | 80.2 | met |
+| CCCA common-mode phase margin | at least 45 deg | 85.0 | 113.7 | 113.2 | 78.4 | met |
+| loop filter amplifier phase margin | at least 60 deg | 77.9 | 68.7 | 80.4 | 74.5 | met |
+| loop filter common-mode phase margin | at least 45 deg | 83.2 | 85.9 | 81.6 | 78.8 | met |
+| bias start-up | at most 5 us | 0.57 us | 0.70 us | 0.71 us | 0.52 us | met |
+| power-down current (stretch, ff_hot) | at most 1 uA | | | | 147 uA | not met |
+| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 4.99 mV | 4.92 mV | 4.90 mV | met |
+| comparator delay at full scale, rise and fall (own) | at most 8 ns | 2.05, 1.51 ns | 2.52, 2.52 ns | 2.43, 2.02 ns | 1.95, 1.01 ns | met |
+| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.49 to 1.76 ns | 2.23 to 2.57 ns | 2.46 to 2.82 ns | 1.21 to 1.46 ns | met |
+| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.42 mV | | met |
+| input pair tail vds - vdsat in that run (own) | at least 0 | | | 20.4 mV | | met |
+| cascode vds - vdsat with code 1.125 held (own) | at least 0 | 20.3 mV | 16.0 mV | -37.5 mV | 18.9 mV | not met at ss_hot |
+
+The wake-up reads 0 us because the 26-period mean of the idle output stays within
+2 mV of its final value from the release on. The bench fails unless reset falls
+(10.46 us after the release at every corner) and the bridge runs in the last window
+(26 rising edges of OUTP, common mode 0.48 to 0.50 of the supply). Every settled
+window moved by at most 0.13 % of full scale against the window one frame earlier.
+The summing nodes swing by up to 1.19 V from their common mode at a chop edge with
+full scale held (`ccca_settle`, ff_hot).
+
+The model rows (dynamic range, THD+N, class-D loop phase margin, model agreement),
+the logic's bench and reset test, and the flow's slack and violations have no figure
+yet, because those parts are not built.
 
 ### Whole-channel runs
 
@@ -49,7 +88,15 @@ bypass would save about a third more, but it loses charge on the CCCA's floating
 summing nodes, and the idle output then grows a chop-rate oscillation (see the
 design notes).
 
-CPU_TABLE
+| Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| `function` | 42.1 us | 33.4 | 35.9 | 33.6 | 32.2 |
+| `wake` | 36.2 us | 28.5 | 30.6 | 27.8 | 27.3 |
+
+The CPU-minutes above are from the same local CI run, with eight whole-channel runs
+sharing the eight cores. That is 30 to 34 CPU-minutes per 40 us, against the
+architecture's budget of 15, and stands on the pending list. The CI run took
+CI_MINUTES minutes of its 120.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. The reference run did not
