@@ -48,7 +48,7 @@ whole-channel run. Own rows are the project's, not the specification's.
 | gain at +0.5 FS | within 2 % | -0.48 % | -0.95 % | -0.60 % | -0.46 % | met |
 | wake-up at idle | at most 30 us | 0 us | 0 us | 0 us | 0 us | met |
 | pop during wake-up | at most 20 mV | 0.18 mV | 0.10 mV | 0.12 mV | 0.00 mV | met |
-| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | MISMATCH_FIGURES | | | | MISMATCH_STATUS |
+| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 11.0, 10.6, 0 us; 0.45, 0, 0.08 mV | | | | met |
 | supply current at idle | at most 2.4 mA | 1.68 mA analog | | | | open: the logic's share from the flow is missing |
 | CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 12.9 | 11.8 | 16.0 | 15.4 | met |
 | CCCA settling after the dead-band | at most 250 ns | 54.8 ns | 58.8 ns | 61.9 ns | 46.5 ns | met |
@@ -65,7 +65,9 @@ whole-channel run. Own rows are the project's, not the specification's.
 | input pair tail vds - vdsat in that run (own) | at least 0 | | | 20.4 mV | | met |
 | cascode vds - vdsat with code 1.125 held (own) | at least 0 | 20.3 mV | 16.0 mV | -37.5 mV | 18.9 mV | not met at ss_hot |
 
-The wake-up reads 0 us because the 26-period mean of the idle output stays within
+Under mismatch the wake-up is the unmute at 10.46 us plus the loop's settling onto
+the sample's offset (final values of -3.0, -2.3 and -0.4 mV); the third sample never
+leaves the 2 mV band. The wake-up at the corners reads 0 us because the 26-period mean of the idle output stays within
 2 mV of its final value from the release on. The bench fails unless reset falls
 (10.46 us after the release at every corner) and the bridge runs in the last window
 (26 rising edges of OUTP, common mode 0.48 to 0.50 of the supply). Every settled
@@ -95,8 +97,11 @@ design notes).
 
 The CPU-minutes above are from the same local CI run, with eight whole-channel runs
 sharing the eight cores. That is 30 to 34 CPU-minutes per 40 us, against the
-architecture's budget of 15, and stands on the pending list. The CI run took
-CI_MINUTES minutes of its 120.
+architecture's budget of 15, and stands on the pending list. The three mismatch
+samples of `wake` took 22.0 to 22.7 CPU-minutes each in a second wave. That CI run
+took 55 min 49 s of its 120, against the aim of 30. Since then `make signoff` starts
+half again as many runs as there are cores, so the second wave shares the first; that
+setting has not been timed in a whole CI run.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. The reference run did not
