@@ -172,6 +172,11 @@ Cascodes out of saturation at code 1.125
    -60 mV at ff_hot. Diodes at the cascodes' density and wider sink and source
    references leave +16.4 mV (ss_cold) and +19.5 mV (ff_hot) in ``ccca_swing``.
 
+First planted fault not caught
+   Crossing each bias element to the other side's raw output makes the DC feedback
+   positive, but the operating point finds the unstable balance and the offset reads
+   -4.96 mV. The next planted slip returned both bias elements to VCM instead.
+
 Planted CCCA fault refused once the CCCA was drawn
    The planted slip that returned both bias elements to VCM changed only the CCCA's
    schematic. Once the channel simulates the drawn CCCA, signoff refuses the patched
@@ -180,11 +185,6 @@ Planted CCCA fault refused once the CCCA was drawn
    is now in the bias, whose start-up device's gate is moved to the buffered
    power-down line. ``bias_startup`` then reads 30 us at tt, ss_cold and ss_hot and
    6.5 us at ff_hot against its 5 us.
-
-First planted fault not caught
-   Crossing each bias element to the other side's raw output makes the DC feedback
-   positive, but the operating point finds the unstable balance and the offset reads
-   -4.96 mV. The planted fault returns both bias elements to VCM instead.
 
 Loop filter and triangle amplifier
 ----------------------------------
