@@ -103,9 +103,11 @@ Second review
    * - The rows marked extracted could pass on the schematic, because nothing draws,
        checks or extracts the CCCA.
      - serious
-     - The CCCA layout, its configuration of kind analog and the extracted netlist
-       in the benches are not built yet.
-     - pending: ``ccca_layout``, ``ccca_analog_configuration``
+     - The CCCA is drawn in Magic from the kit's generators, checked in its own
+       configuration of kind analog, and every channel bench simulates its
+       devices with the layout's extracted capacitance.
+     - ``signoff/ccca.toml`` (DRC, LVS, extraction, ``ccca_gain_error``), every row
+       of ``signoff/gostrel.toml`` that uses the CCCA
    * - The idle-current row reads the analog supply only and misses the logic.
      - serious
      - The wake bench adds the logic's current from the flow's power report and
