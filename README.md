@@ -153,13 +153,24 @@ The channel's benches simulate the CCCA's schematic devices with every capacitor
 Magic's extraction added (`make ccca-extracted`), because Magic renumbers the devices
 and splits them into fingers, and four benches probe or shift a CCCA device by name.
 
+### Planted faults
+
+Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the
+project. The missing via on one C_GAIN top-plate strap (`signoff/ccca.toml`) is caught
+by LVS in the local CI run. The start-up device of the bias wired to the buffered
+power-down line (`signoff/gostrel.toml`) makes `bias_startup` read 30 us at tt,
+ss_cold and ss_hot and 6.5 us at ff_hot; it was checked with a scratch configuration
+that holds only that row, because the local CI run before it still planted a CCCA
+slip that the drawn CCCA refused (see the design notes). The fault that moves a model
+figure and the logic fault wait for the model and the logic bench.
+
 ### Blocks at tt
 
 Each figure is from the schematic at tt, printed by `signoff sim signoff/gostrel.toml BENCH --corner tt`.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
-| gostrel_clock, gostrel_cdac | `frame_timing` | hold opens 1.54 ns after the MCLK pin edge, element and chopper edges 1.58 to 1.78 ns after it, plate edges 77 ps |
+| gostrel_clock, gostrel_cdac | `frame_timing` | hold opens 1.54 ns after the MCLK pin edge, element and chopper edges 1.49 to 1.76 ns after the hold, plate edges 77 ps |
 | gostrel_ccca | `ccca_offset` | 4.9 mV raw offset for 5 mV of pair offset, chopper stopped, 711 uA |
 | gostrel_opamp | `opamp_ac` | 73.2 dB, 36.3 MHz, 33.6 nV/rtHz at 1 kHz, 219 uA |
 | gostrel_triangle | `triangle_amp` | peak differential 0.496 VDD |
