@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts run_logs.tcl]
 
 # Run at most two simulations at a time unless JOBS says otherwise
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
@@ -58,9 +59,7 @@ set skewed_benches {bridge_switch comparator_delay ccca_settle frame_timing}
 
 # Write a scratch configuration with the crossings as corners
 file mkdir $work
-set source [open signoff/gostrel.toml]
-set text [read $source]
-close $source
+set text [read_text signoff/gostrel.toml]
 append text "\n# Crossed corners, scratch copy\n"
 foreach crossing $crossings {
     lassign $crossing name process vdd temp rc
@@ -87,7 +86,6 @@ if {"--report" ni $argv} {
     simulate $config $output/skewed $skewed_benches $skewed_crossings
 }
 
-source [file join $root scripts run_logs.tcl]
 
 # Tabulate each figure against its limit
 set misses 0

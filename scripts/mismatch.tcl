@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
+source [file join $root scripts run_logs.tcl]
 
 # Run at most two simulations at a time unless JOBS says otherwise
 set jobs [expr {[info exists env(JOBS)] ? $env(JOBS) : 2}]
@@ -54,9 +55,7 @@ if {[llength $only] > 0} {
 # The project's configuration runs these benches at the corners only, so the
 # sweep adds its own rows to a copy under build/.
 file mkdir $work
-set source [open $base]
-set text [read $source]
-close $source
+set text [read_text $base]
 append text "\n# Mismatch rows of the sweep, scratch copy\n"
 foreach figure $figures {
     lassign $figure row name low high unit
@@ -79,7 +78,6 @@ if {$simulate} {
     }
 }
 
-source [file join $root scripts run_logs.tcl]
 
 # Collect each figure's samples from the run logs
 # The logs hold the samples that signoff leaves out of a row it could not measure.

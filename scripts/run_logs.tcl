@@ -13,3 +13,11 @@ proc figure {log name} {
     close $file
     return $value
 }
+
+# Read a whole text file
+proc read_text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
