@@ -160,7 +160,8 @@ of the whole channel.
    * - The logic clamps each code to 32, so code 1.125 (m_c 32, m_f 32) can reach
        the CCCA, whose output stage was not shown to swing that far.
      - serious
-     - The cascode bias leaves room for 0.5 x 1.125 x VDD at ss_cold and ff_hot.
+     - The cascode bias leaves room for 0.5 x 1.125 x VDD at tt, ss_cold and
+       ff_hot. At ss_hot the least margin is -37.5 mV, so the row is pending.
      - ``ccca_swing`` at every corner, with each cascode's vds - vdsat printed;
        the whole channel at code 1.125 in ``make full-scale``
    * - At idle the output is zero both muted and running, so the wake figures of
