@@ -100,8 +100,9 @@ sharing the eight cores. That is 30 to 34 CPU-minutes per 40 us, against the
 architecture's budget of 15, and stands on the pending list. The three mismatch
 samples of `wake` took 22.0 to 22.7 CPU-minutes each in a second wave. That CI run
 took 55 min 49 s of its 120, against the aim of 30. Since then `make signoff` starts
-half again as many runs as there are cores, so the second wave shares the first; that
-setting has not been timed in a whole CI run.
+half again as many runs as there are cores, so the second wave shares the first. A
+second local CI run with that setting, on commit cd6e1ad, ended SIGNOFF OPEN in
+41 min 56 s.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. The reference run did not
