@@ -50,7 +50,7 @@ Element delay in every element
    in ``gostrel_clock``, on the clock of the logic's element and chop registers. The
    hold register stays on the undelayed clock, so hold still opens first, and each
    element keeps only its two plate drivers (256 MOSFETs). ``frame_timing`` judges
-   the lead of every element and chopper edge over the hold at every corner.
+   how far every element and chopper edge trails the hold opening at every corner.
 
 Register clock delay costs time on the falling edge
    A symmetric long-channel inverter in the clock delay switched slowly on the MCLK
