@@ -64,7 +64,7 @@ test:
 # share the machine at once instead of leaving three for a second wave.
 SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
-signoff: all layout
+signoff: all
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
 	    signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
