@@ -72,12 +72,15 @@ end
 let raw_cm_mv = (v(xccca.rawp) + v(xccca.rawn))/2*1e3 - v(vcm)*1e3
 let sum_cm_shift_mv = (v(sump) + v(sumn) - v(xccca.rawp) - v(xccca.rawn))/2*1e3
 let fold_margin_mv = (v(vdd) - v(xccca.folda))*1e3
+let tail_vdsat = @m.xccca.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_mv = (v(xccca.tail) - tail_vdsat)*1e3
 echo "offset_in_mv = $&offset_in_mv"
 echo "raw_offset_mv = $&raw_offset_mv"
 echo "sum_offset_mv = $&sum_offset_mv"
 echo "raw_cm_error_mv = $&raw_cm_mv"
 echo "sum_cm_shift_mv = $&sum_cm_shift_mv"
 echo "source_headroom_mv = $&fold_margin_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 
 * Compare the bias element with the summing node's junction leakage
 * The two devices sit near zero bias, so their series conductance sets the DC

@@ -55,14 +55,18 @@ let sat_pb = @m.xccca.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let sat_na = @m.xccca.xmna.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sat_nb = @m.xccca.xmnb.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let sat_sa = @m.xccca.xmsa.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let sat_sb = @m.xccca.xmsb.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let sat_ka = @m.xccca.xmka.msky130_fd_pr__nfet_01v8[vdsat]
-echo "vdsat: pmos cascodes $&sat_pa $&sat_pb, nmos cascodes $&sat_na $&sat_nb, source $&sat_sa, sink $&sat_ka"
+let sat_kb = @m.xccca.xmkb.msky130_fd_pr__nfet_01v8[vdsat]
+echo "vdsat: pmos cascodes $&sat_pa $&sat_pb, nmos cascodes $&sat_na $&sat_nb, sources $&sat_sa $&sat_sb, sinks $&sat_ka $&sat_kb"
 set sat_pa = "$&sat_pa"
 set sat_pb = "$&sat_pb"
 set sat_na = "$&sat_na"
 set sat_nb = "$&sat_nb"
 set sat_sa = "$&sat_sa"
+set sat_sb = "$&sat_sb"
 set sat_ka = "$&sat_ka"
+set sat_kb = "$&sat_kb"
 
 save outp outn vdd xccca.rawp xccca.rawn xccca.folda xccca.foldb xccca.sinka xccca.sinkb
 tran 0.1n 5.4u 0 1n
@@ -87,17 +91,19 @@ while k <= 3
     let worst_error = error_pct
   end
 
-  * Compare each device's vds with its saturation voltage at the frame end
+  * Compare each cascode's and current source's vds with its saturation voltage at the frame end
   let m_pa = abs(v(xccca.folda)[last] - v(xccca.rawp)[last]) - abs($sat_pa)
   let m_pb = abs(v(xccca.foldb)[last] - v(xccca.rawn)[last]) - abs($sat_pb)
   let m_na = v(xccca.rawp)[last] - v(xccca.sinka)[last] - $sat_na
   let m_nb = v(xccca.rawn)[last] - v(xccca.sinkb)[last] - $sat_nb
   let m_sa = supply[last] - v(xccca.folda)[last] - abs($sat_sa)
+  let m_sb = supply[last] - v(xccca.foldb)[last] - abs($sat_sb)
   let m_ka = v(xccca.sinka)[last] - $sat_ka
+  let m_kb = v(xccca.sinkb)[last] - $sat_kb
   let raw_p = v(xccca.rawp)[last]
   let raw_n = v(xccca.rawn)[last]
   echo "frame $&k: held $&held V against $&expected V ($&error_pct %), raw outputs $&raw_p and $&raw_n V"
-  echo "frame $&k: vds - vdsat, pmos cascodes $&m_pa and $&m_pb V, nmos cascodes $&m_na and $&m_nb V, source $&m_sa V, sink $&m_ka V"
+  echo "frame $&k: vds - vdsat, pmos cascodes $&m_pa and $&m_pb V, nmos cascodes $&m_na and $&m_nb V, sources $&m_sa and $&m_sb V, sinks $&m_ka and $&m_kb V"
   let least = m_pa
   if m_pb < least
     let least = m_pb
@@ -108,6 +114,18 @@ while k <= 3
   if m_nb < least
     let least = m_nb
   end
+  if m_sa < least
+    let least = m_sa
+  end
+  if m_sb < least
+    let least = m_sb
+  end
+  if m_ka < least
+    let least = m_ka
+  end
+  if m_kb < least
+    let least = m_kb
+  end
   if least < worst_margin
     let worst_margin = least
   end
@@ -115,9 +133,9 @@ while k <= 3
 end
 
 let swing_error_pct = worst_error
-let cascode_margin_mv = worst_margin*1e3
+let stage_margin_mv = worst_margin*1e3
 echo "swing_error_pct = $&swing_error_pct"
-echo "cascode_margin_mv = $&cascode_margin_mv"
+echo "stage_margin_mv = $&stage_margin_mv"
 quit
 .endc
 .end

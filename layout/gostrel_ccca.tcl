@@ -3,36 +3,36 @@
 # Sizes (um)
 set finger_max 10.0
 
-set bias_w 3.2
+set bias_w 6.4
 set bias_l 1
-set ref_p_w 6.25
+set ref_p_w 9.4
 set ref_p_l 1
 set ncas_ref_w 8
 set ncas_ref_l 0.5
-set nsink_ref_w 4
+set nsink_ref_w 7
 set nsink_ref_l 4
-set pcas_ref_w 24
+set pcas_ref_w 48
 set pcas_ref_l 0.7
-set psrc_ref_w 9.2
+set psrc_ref_w 15
 set psrc_ref_l 3
 
 set pair_w 60
 set pair_l 0.25
 set pair_nf 6
 set dummy_nf 2
-set tail_w 168
+set tail_w 336
 set tail_l 1
 
-set source_w 205
+set source_w 308
 set source_l 1
-set source_nf 20
-set pcas_w 120
+set source_nf 32
+set pcas_w 240
 set pcas_l 0.7
 set ncas_w 40
 set ncas_l 0.5
-set sink_w 9
+set sink_w 45
 set sink_l 4
-set cmfb_sink_w 19.2
+set cmfb_sink_w 38.4
 set cmfb_sink_l 4
 
 set sense_res_w 0.35
@@ -42,13 +42,13 @@ set sense_cap_w 7
 
 set cm_pair_w 10
 set cm_pair_l 0.5
-set cm_tail_w 9.6
+set cm_tail_w 19.2
 set cm_tail_l 1
 set cm_load_w 6.25
 set cm_load_l 1
 set cm_out_w 12.5
 set cm_out_l 1
-set cm_sink_w 19.2
+set cm_sink_w 38.4
 set cm_sink_l 4
 
 set pseudo_w 0.42

@@ -49,7 +49,7 @@ set figures {
     {ccca_loop pm_deg 60 {} ccca_phase_margin}
     {ccca_loop cm_pm_deg 45 {} ccca_cm_phase_margin}
     {ccca_offset raw_offset_mv -50 50 ccca_dc_feedback}
-    {ccca_swing cascode_margin_mv 0 {} ccca_swing_margin}
+    {ccca_swing stage_margin_mv 0 {} ccca_swing_margin}
     {frame_timing lead_min_ns 1 {} frame_timing_lead_min}
     {frame_timing lead_max_ns {} 3 frame_timing_lead_max}
 }

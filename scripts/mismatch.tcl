@@ -37,6 +37,7 @@ set summary $work/summary.txt
 # Figures where matching matters, with the limits of their nominal rows
 set figures {
     {ccca_offset_mismatch ccca_offset.raw_offset_mv -50 50 mV}
+    {ccca_tail_mismatch ccca_offset.tail_margin_mv 0 {} mV}
     {comparator_full_scale_rise_mismatch comparator_delay.full_rise_ns {} 8 ns}
     {comparator_full_scale_fall_mismatch comparator_delay.full_fall_ns {} 8 ns}
     {bias_startup_mismatch bias_start.start_us {} 5 us}

@@ -2,15 +2,15 @@
 .subckt gostrel_ccca sump sumn outp outn chop hold reset ibias vcm vdd vss
 
 * Bias from ibias
-XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ terminates the 10 uA reference, wide for low saturation voltages
-XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ copies the reference
-XMB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ reference for the folding sources
-XMB3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ 10 uA for the nmos cascode bias
+XMB0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ terminates the 10 uA reference, wide so every mirror of it keeps a low saturation voltage
+XMB1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ copies the reference
+XMB2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.4 L=1 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ reference for the folding sources
+XMB3 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.4 L=1 ad=2.726 as=2.726 pd=19.38 ps=19.38 $ 10 uA for the nmos cascode bias
 XMB4 vcn vcn vcnx vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same density as the cascode
-XMB5 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sets the sink drain voltage low enough for the swing at code 1.125
-XMB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=3.2 L=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 10 uA for the pmos cascode bias
-XMB7 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same density as the cascode
-XMB8 vcpx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=9.2 L=3 ad=2.668 as=2.668 pd=18.98 ps=18.98 $ sets the source drain voltage low enough for the swing at code 1.125
+XMB5 vcnx vcn vss vss sky130_fd_pr__nfet_01v8 W=7 L=4 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ sets the sink drain voltage, tuned on the swing at code 1.125
+XMB6 vcp ibias vss vss sky130_fd_pr__nfet_01v8 W=6.4 L=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 10 uA for the pmos cascode bias
+XMB7 vcp vcp vcpx vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.7 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same density as the cascode
+XMB8 vcpx vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ sets the source drain voltage, tuned on the swing at code 1.125
 
 * Input pair
 XMIA0 folda sump tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
@@ -21,19 +21,19 @@ XMIB0 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.
 XMIB1 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
 XMIB2 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
 XMIB3 foldb sumn tail vss sky130_fd_pr__nfet_01v8_lvt W=60 L=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ quarter of a wide pair in weak inversion, short to keep the summing node light
-XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 W=168 L=1 ad=48.72 as=48.72 pd=336.58 ps=336.58 $ tail of 540 uA, most of the budget in the pair for noise
+XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 W=336 L=1 ad=97.44 as=97.44 pd=672.58 ps=672.58 $ tail of 540 uA, most of the budget in the pair for noise; wide for headroom under the pair
 
 * Folding sources and cascodes
-XMSA folda vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=205 L=1 ad=59.45 as=59.45 pd=410.58 ps=410.58 $ 320 uA, long for output resistance
-XMSB foldb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=205 L=1 ad=59.45 as=59.45 pd=410.58 ps=410.58 $ 320 uA, long for output resistance
-XMPA rawp vcp folda vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for a low saturation voltage
-XMPB rawn vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.7 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for a low saturation voltage
+XMSA folda vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=308 L=1 ad=89.32 as=89.32 pd=616.58 ps=616.58 $ 320 uA, wide for headroom at 1.62 V, long for output resistance
+XMSB foldb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=308 L=1 ad=89.32 as=89.32 pd=616.58 ps=616.58 $ 320 uA, wide for headroom at 1.62 V, long for output resistance
+XMPA rawp vcp folda vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.7 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide for a low saturation voltage
+XMPB rawn vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.7 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide for a low saturation voltage
 XMNA rawp vcn sinka vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
 XMNB rawn vcn sinkb vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
-XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA fixed share, the CMFB share carries the rest
-XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=9 L=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 10 uA fixed share, the CMFB share carries the rest
-XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ share under CMFB, long for low flicker noise
-XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ share under CMFB, long for low flicker noise
+XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=45 L=4 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed share, sized so the CMFB holds the output common mode low enough for the pmos side at code 1.125
+XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=45 L=4 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed share, sized so the CMFB holds the output common mode low enough for the pmos side at code 1.125
+XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=4 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ share under CMFB, long for low flicker noise
+XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=4 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ share under CMFB, long for low flicker noise
 
 * Common-mode sense
 XRSA rawp cms vss sky130_fd_pr__res_high_po W=0.35 L=2200 $ 2 Mohm keeps the load light
@@ -44,11 +44,11 @@ XCSB rawn cms sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ feeds the sense forward above
 * Common-mode amplifier
 XMFA cma cms cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
 XMFB cmb vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
-XMFT cmtail ibias vss vss sky130_fd_pr__nfet_01v8 W=9.6 L=1 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ 30 uA tail
+XMFT cmtail ibias vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 30 uA tail
 XMFC cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ load and mirror input
 XMFD cmb cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ balances the pair
 XMFE vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ doubles the current for a fast pole
-XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=4 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ same length as the CMFB share
+XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=4 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ mirrors the CMFB share one to one
 
 * Summing node bias
 * Return each summing node to the raw output of its own side, so the OTA offset
