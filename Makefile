@@ -92,6 +92,8 @@ accuracy: all
 # Block benches under mismatch, 30 fixed-seed samples, too long for CI
 mismatch: all
 	tclsh scripts/mismatch.tcl
+	tclsh scripts/mismatch.tcl --corner ss_cold --bench ccca_offset
+	tclsh scripts/mismatch.tcl --corner ss_hot --bench ccca_swing
 
 # Block benches at the crossed corners, too long for CI
 crossed-corners: all

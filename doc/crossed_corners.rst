@@ -72,8 +72,7 @@ adds the crossings as corners to the project's configuration, and calls
 each figure against its limit, writes the table below to
 build/crossed_corners/table.rst, and exits with 1 when a figure misses its row or a
 run gives no value. ``tclsh scripts/crossed_corners.tcl --report`` tabulates the
-last runs again without simulating. The sweep takes about 35 CPU-minutes, half of
-it in ccca_settle.
+last runs again without simulating. The sweep took 24.6 CPU-minutes on commit 66c21da.
 
 A limit marked budget is a design target from the architecture, not a row of the
 sign-off, and a miss there does not fail the script.
@@ -81,9 +80,9 @@ sign-off, and a miss there does not fail the script.
 Results
 -------
 
-The figures below are from the schematics of commit 1bd9c71 (the CCCA as a schematic
-with its estimated wire loads, before it was drawn), made with
-``make crossed-corners``.
+The figures below are from commit 66c21da, made with ``make crossed-corners``: the
+blocks' schematics, with the CCCA as its schematic devices plus the capacitance that
+Magic extracts from its drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -241,102 +240,102 @@ with its estimated wire loads, before it was drawn), made with
    * - ccca_settle
      - settle_ns
      - <= 250 (ccca_settling)
-     - 41.51
-     - 74.21
-     - 38.31
-     - 42.61
-     - 62.81
-     - 45.71
-     - 39.81
+     - 30.21
+     - 50.71
+     - 25.41
+     - 31.31
+     - 42.41
+     - 34.01
+     - 29.31
    * - ccca_noise
      - noise_nv
      - <= 20 (ccca_noise)
-     - 10.61
-     - 10.27
-     - 15.59
-     - 15.98
-     - 14.57
+     - 11.6
+     - 11.44
+     - 17.04
+     - 17.33
+     - 15.97
      - -
      - -
    * - ccca_loop
      - pm_deg
      - >= 60 (ccca_phase_margin)
-     - 83.63
-     - 82.25
-     - 81
-     - 77.59
-     - 83.27
+     - 79.08
+     - 77.63
+     - 77.21
+     - 74.05
+     - 79.77
      - -
      - -
    * - ccca_loop
      - cm_pm_deg
      - >= 45 (ccca_cm_phase_margin)
-     - 73.42
-     - 84.28
-     - 75.97
-     - 101.7
-     - 74.98
+     - 78.78
+     - 89.88
+     - 78.18
+     - 90.51
+     - 77.35
      - -
      - -
    * - ccca_offset
      - raw_offset_mv
      - -50 to 50 (ccca_dc_feedback)
-     - 4.949
-     - 1000 MISS
-     - 4.891
-     - 4.923
-     - 4.902
+     - 4.947
+     - 4.843
+     - 4.889
+     - 4.92
+     - 4.9
      - -
      - -
    * - ccca_swing
-     - cascode_margin_mv
+     - stage_margin_mv
      - >= 0 (ccca_swing_margin)
-     - 108.9
-     - 36.44
-     - -38.94 MISS
-     - -35.16 MISS
-     - 9.738
+     - 44.28
+     - 50.43
+     - 15.45
+     - 24.14
+     - 28.56
      - -
      - -
    * - frame_timing
      - lead_min_ns
      - >= 1 (frame_timing_lead_min)
-     - 1.037
-     - 1.46
-     - 1.722
-     - 2.548
-     - 1.301
-     - 2.067
-     - 1.703
+     - 0.9606 MISS
+     - 1.366
+     - 1.548
+     - 2.384
+     - 1.215
+     - 1.939
+     - 1.569
    * - frame_timing
      - lead_max_ns
      - <= 3 (frame_timing_lead_max)
-     - 1.189
-     - 1.642
-     - 1.953
-     - 2.821
-     - 1.485
-     - 2.273
-     - 1.914
+     - 1.172
+     - 1.624
+     - 1.863
+     - 2.766
+     - 1.466
+     - 2.248
+     - 1.885
 
 What failed
 -----------
 
-Every row holds at every crossing except these:
+Every row holds at every crossing except one:
 
-* ``ccca_swing`` (code 1.125 held): the least cascode vds - vdsat is -38.9 mV at
-  ff_hot_1v62 and -35.2 mV at ss_hot_low_rc. At 1.62 V and 85 C the output stage
-  does not keep its cascodes saturated at code 1.125, and the locked ss_hot corner
-  reads -37.5 mV on the extracted layout too. The row ``ccca_swing_margin`` is held
-  at every locked corner and stands on the pending list.
-* ``ccca_offset`` at ss_cold_1v98 prints 1000 mV, its flag for a summing node that
-  is not where the DC feedback puts it: the summing node and the raw output differ by
-  1.34 mV against the bench's 1 mV bound, because the bias element's 6e-15 S meets
-  4.5e-18 A of junction leakage there. It stands on the pending list.
+* ``frame_timing``: the earliest element edge trails the hold opening by 0.96 ns at
+  ff_cold_1v98, against the row's 1 ns; the earlier run, on the CCCA schematic with
+  estimated wire loads, read 1.04 ns. Every edge at every crossing and corner lies
+  between 0.96 and 2.80 ns (ss_hot), so a later register clock would trade this
+  case against the 3 ns bound. It stands on the pending list.
+
+Two cases that failed on the earlier run now hold. The output stage keeps every
+cascode, source and sink saturated at code 1.125 (least margin 15.5 mV at
+ff_hot_1v62 and 24.1 mV at ss_hot_low_rc; -38.9 and -35.2 mV before), and
+``ccca_offset`` at ss_cold_1v98 finds its summing nodes within 0.13 mV of the raw
+outputs (1.34 mV before, against the bench's 1 mV bound).
 
 Design budgets, which are not rows, missed at three crossings: the filter amplifier's
 gain is 69.0 dB at ff_hot_1v62 (budget 70 dB), its unity-gain frequency 29.5 MHz at
 ff_hot_high_rc (budget 30 MHz), and the bridge dead time 0.97 and 1.00 ns at
-ff_cold_1v98 (budget 1 to 3 ns). The filter's stability rows still hold there. The
-earliest element edge leads the hold by 1.04 ns at ff_cold_1v98, inside its row by
-0.04 ns.
+ff_cold_1v98 (budget 1 to 3 ns). The filter's stability rows still hold there.

@@ -172,6 +172,31 @@ Cascodes out of saturation at code 1.125
    -60 mV at ff_hot. Diodes at the cascodes' density and wider sink and source
    references leave +16.4 mV (ss_cold) and +19.5 mV (ff_hot) in ``ccca_swing``.
 
+Output stage out of room at 1.62 V and 85 C
+   On the extracted CCCA, ``ccca_swing`` read -37.5 mV at ss_hot: the nmos cascode left
+   saturation on the low side while the sink below it kept 50 mV spare. At 1.62 V the
+   held swing of 0.91 V plus four saturation voltages (source 0.24 V, pmos cascode
+   0.10 V, nmos cascode 0.08 V, sink 0.22 V) left 28 mV for all margins together, and
+   the CMFB put the output common mode 37 mV below VCM at ss_hot and 83 mV above it at
+   ff, 85 C, 1.62 V. That error is the spread of the folding branch current (32 to
+   62 uA over the corners) divided by the CMFB's transconductance.
+
+   Fix: the reference diode and every mirror of it are twice as wide, which halves
+   their overdrive (sink 0.16 V, tail 0.13 V); the folding sources and their reference
+   are 1.5 times as wide (0.21 V); the pmos cascodes and their bias diode are twice as
+   wide. Both cascode bias references were retuned so the sources and sinks keep 20 to
+   30 mV at their worst frame end, and a fixed sink share of about 23 uA moves the
+   output common mode to 0.77 V at ss_hot, nearer the middle of the window that the
+   pmos side leaves. Scratch sweeps of the two bias references and the fixed share over
+   tt, ss_cold, ss_hot, ff_hot, ff at 85 C and 1.62 V, and ss at 85 C with low R and C
+   set the sizes. The bench now also judges the sources and sinks. On the extracted
+   CCCA (commit 66c21da, ``signoff sim``) the least margin is 41.5, 41.5, 21.4 and
+   28.7 mV at tt, ss_cold, ss_hot and ff_hot. The costs: ``ccca_noise`` rose to 13.7,
+   12.1, 17.0 and 16.4 nV/rtHz, since the wider sources have more transconductance at
+   the same current, and the drawn CCCA grew to 1.05e5 um2. ``ccca_settle`` fell to 30
+   to 40 ns, and the input pair's tail kept 66 mV in ``ccca_walk`` at ss_hot (20 mV
+   before).
+
 First planted fault not caught
    Crossing each bias element to the other side's raw output makes the DC feedback
    positive, but the operating point finds the unstable balance and the offset reads

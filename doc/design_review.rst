@@ -160,10 +160,14 @@ of the whole channel.
    * - The logic clamps each code to 32, so code 1.125 (m_c 32, m_f 32) can reach
        the CCCA, whose output stage was not shown to swing that far.
      - serious
-     - The cascode bias leaves room for 0.5 x 1.125 x VDD at tt, ss_cold and
-       ff_hot. At ss_hot the least margin is -37.5 mV, so the row is pending.
-     - ``ccca_swing`` at every corner, with each cascode's vds - vdsat printed;
-       the whole channel at code 1.125 in ``make full-scale``
+     - The ibias mirrors, folding sources and pmos cascodes run at lower
+       overdrive, both cascode bias references were retuned, and a larger fixed
+       sink share centres the output common mode, so the output stage holds
+       0.5 x 1.125 x VDD with every cascode, source and sink saturated: least
+       margin 21.4 mV at ss_hot on the extracted CCCA (-37.5 mV before).
+     - ``ccca_swing`` at every corner and at the crossed corners, with each
+       cascode's, source's and sink's vds - vdsat printed; the whole channel at
+       code 1.125 in ``make full-scale``
    * - At idle the output is zero both muted and running, so the wake figures of
        a channel stuck in reset would pass.
      - serious

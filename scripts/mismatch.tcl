@@ -38,6 +38,7 @@ set summary $work/summary.txt
 set figures {
     {ccca_offset_mismatch ccca_offset.raw_offset_mv -50 50 mV}
     {ccca_tail_mismatch ccca_offset.tail_margin_mv 0 {} mV}
+    {ccca_swing_mismatch ccca_swing.stage_margin_mv 0 {} mV}
     {comparator_full_scale_rise_mismatch comparator_delay.full_rise_ns {} 8 ns}
     {comparator_full_scale_fall_mismatch comparator_delay.full_fall_ns {} 8 ns}
     {bias_startup_mismatch bias_start.start_us {} 5 us}
@@ -45,12 +46,12 @@ set figures {
 set benches {ccca_offset comparator_delay bias_start}
 if {[llength $only] > 0} {
     set benches $only
-    set kept {}
-    foreach figure $figures {
-        if {[lindex [split [lindex $figure 1] .] 0] in $only} { lappend kept $figure }
-    }
-    set figures $kept
 }
+set kept {}
+foreach figure $figures {
+    if {[lindex [split [lindex $figure 1] .] 0] in $benches} { lappend kept $figure }
+}
+set figures $kept
 
 # Write a scratch configuration with a mismatch row for each figure
 # The project's configuration runs these benches at the corners only, so the
