@@ -197,6 +197,31 @@ Output stage out of room at 1.62 V and 85 C
    to 40 ns, and the input pair's tail kept 66 mV in ``ccca_walk`` at ss_hot (20 mV
    before).
 
+Output common mode under mismatch
+   The fix above leaned on the CMFB's error to hold the output common mode low. Under
+   mismatch that error moved with a sigma of 24 mV at ss_cold: the folding branch
+   carries the difference of a 320 uA source and half a 540 uA tail, so a 2 % error
+   in any of the three reference mirrors moves it by 6 to 8 uA, and the CMFB turned
+   each microampere into about 3 mV. ``make mismatch`` found the tail in triode in 2
+   of 30 ``ccca_offset`` samples at ss_cold (-13.2 mV), and 10 samples of
+   ``ccca_swing`` at ss_hot read -9.1 to 27.1 mV. In one ss_cold sample the fixed
+   sink share alone exceeded the branch current, so the CMFB share was off and the
+   common mode sat 71 mV low.
+
+   Fix: a fixed 18 uA sink at the CMFB mirror's input takes most of the amplifier
+   current from its diode, so the sinks see three times the diode's current and the
+   common-mode transconductance is about four times larger. The CMFB share now
+   carries most of the sink current and the fixed share only about 8 uA, so the
+   share never runs out. The output common mode is set on purpose instead: the
+   sensing transistor of the CMFB pair is 1.6 times as wide as its partner, which
+   puts the common mode 6 to 24 mV below VCM (``ccca_offset``, tt to ss_cold). The
+   CMFB shares run at L = 2 um so their gates do not slow the faster common-mode
+   loop. With ten mismatch samples (``signoff sim --samples 10``, extracted CCCA),
+   the ss_cold common-mode error spans -41.6 to -10.7 mV, the tail keeps 46 to 69 mV,
+   and ``ccca_swing`` at ss_hot reads 15.5 to 33.0 mV. The common-mode loop crosses
+   unity at 7 to 9 MHz with 66 to 72 deg, and ``ccca_noise`` rose to 14.3, 13.1, 17.6
+   and 17.2 nV/rtHz at tt, ss_cold, ss_hot and ff_hot from the shorter shares.
+
 First planted fault not caught
    Crossing each bias element to the other side's raw output makes the DC feedback
    positive, but the operating point finds the unstable balance and the offset reads

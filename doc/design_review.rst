@@ -161,10 +161,11 @@ of the whole channel.
        the CCCA, whose output stage was not shown to swing that far.
      - serious
      - The ibias mirrors, folding sources and pmos cascodes run at lower
-       overdrive, both cascode bias references were retuned, and a larger fixed
-       sink share centres the output common mode, so the output stage holds
+       overdrive, both cascode bias references were retuned, and a CMFB with
+       four times the transconductance holds the output common mode just below
+       VCM, so the output stage holds
        0.5 x 1.125 x VDD with every cascode, source and sink saturated: least
-       margin 21.4 mV at ss_hot on the extracted CCCA (-37.5 mV before).
+       margin 30.9 mV at ss_hot on the extracted CCCA (-37.5 mV before).
      - ``ccca_swing`` at every corner and at the crossed corners, with each
        cascode's, source's and sink's vds - vdsat printed; the whole channel at
        code 1.125 in ``make full-scale``

@@ -30,10 +30,10 @@ set pcas_w 240
 set pcas_l 0.7
 set ncas_w 40
 set ncas_l 0.5
-set sink_w 45
+set sink_w 15
 set sink_l 4
 set cmfb_sink_w 38.4
-set cmfb_sink_l 4
+set cmfb_sink_l 2
 
 set sense_res_w 0.35
 set sense_res_l 2200
@@ -41,6 +41,7 @@ set sense_res_segments 40
 set sense_cap_w 7
 
 set cm_pair_w 10
+set cm_pair_sense_w 16
 set cm_pair_l 0.5
 set cm_tail_w 19.2
 set cm_tail_l 1
@@ -48,8 +49,10 @@ set cm_load_w 6.25
 set cm_load_l 1
 set cm_out_w 12.5
 set cm_out_l 1
-set cm_sink_w 38.4
-set cm_sink_l 4
+set cm_sink_w 12.8
+set cm_sink_l 2
+set cm_split_w 11.5
+set cm_split_l 1
 
 set pseudo_w 0.42
 set pseudo_l 2
@@ -292,12 +295,13 @@ mosdev XMCB n $cmfb_sink_w $cmfb_sink_l 0 {sinkb vcmfb vss vss}
 # Common-mode sense and amplifier
 dict set devices XRSA [concat [resistor $sense_res_w $sense_res_l $sense_res_segments {rawp cms vss}] -]
 dict set devices XRSB [concat [resistor $sense_res_w $sense_res_l $sense_res_segments {rawn cms vss}] -]
-mosdev XMFA nl $cm_pair_w $cm_pair_l 0 {cma cms cmtail vss}
+mosdev XMFA nl $cm_pair_sense_w $cm_pair_l 0 {cma cms cmtail vss}
 mosdev XMFB nl $cm_pair_w $cm_pair_l 0 {cmb vcm cmtail vss}
 mosdev XMFT n $cm_tail_w $cm_tail_l 0 {cmtail ibias vss vss}
 mosdev XMFC pl $cm_load_w $cm_load_l 0 {cma cma vdd vdd}
 mosdev XMFD pl $cm_load_w $cm_load_l 0 {cmb cmb vdd vdd}
 mosdev XMFE pl $cm_out_w $cm_out_l 0 {vcmfb cma vdd vdd}
+mosdev XMFG n $cm_split_w $cm_split_l 0 {vcmfb ibias vss vss}
 mosdev XMFF n $cm_sink_w $cm_sink_l 0 {vcmfb vcmfb vss vss}
 
 # Summing-node bias
@@ -362,7 +366,7 @@ set bands {
     {{DUMMY0 XMIA0 XMIB0 XMIB1 XMIA1 DUMMY1}
      {DUMMY2 XMIB2 XMIA2 XMIA3 XMIB3 DUMMY3}}
     {{XMT XMKA XMCA XMNA XMNB XMCB XMKB XMB0 XMB1 XMB6}
-     {XMB4 XMB5 XMFA XMFB XMFT XMFF}}
+     {XMB4 XMB5 XMFA XMFB XMFT XMFG XMFF}}
     {{XMSA XMSB | XMPA XMPB XMB2 XMB3 XMB7 XMB8 XMFC XMFD XMFE}
      {XMOAn XMOAp XMOCn XMOCp XMHAn XMHAp XMHBp XMHBn XMODp XMODn XMOBp XMOBn}}
     {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn}

@@ -30,10 +30,10 @@ XMPA rawp vcp folda vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.7 ad=69.6 as=69.6 
 XMPB rawn vcp foldb vdd sky130_fd_pr__pfet_01v8_lvt W=240 L=0.7 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ wide for a low saturation voltage
 XMNA rawp vcn sinka vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
 XMNB rawn vcn sinkb vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for a low saturation voltage
-XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=45 L=4 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed share, sized so the CMFB holds the output common mode low enough for the pmos side at code 1.125
-XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=45 L=4 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ fixed share, sized so the CMFB holds the output common mode low enough for the pmos side at code 1.125
-XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=4 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ share under CMFB, long for low flicker noise
-XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=4 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ share under CMFB, long for low flicker noise
+XMKA sinka ibias vss vss sky130_fd_pr__nfet_01v8 W=15 L=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ small fixed share, so the CMFB share covers the branch current at every corner and under mismatch
+XMKB sinkb ibias vss vss sky130_fd_pr__nfet_01v8 W=15 L=4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ small fixed share, so the CMFB share covers the branch current at every corner and under mismatch
+XMCA sinka vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=2 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ share under CMFB, three times the diode
+XMCB sinkb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=2 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ share under CMFB, three times the diode
 
 * Common-mode sense
 XRSA rawp cms vss sky130_fd_pr__res_high_po W=0.35 L=2200 $ 2 Mohm keeps the load light
@@ -42,13 +42,14 @@ XRSB rawn cms vss sky130_fd_pr__res_high_po W=0.35 L=2200 $ 2 Mohm keeps the loa
 XCSB rawn cms sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ feeds the sense forward above the pole
 
 * Common-mode amplifier
-XMFA cma cms cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
-XMFB cmb vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to its partner
+XMFA cma cms cmtail vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.6 times its partner, so the output common mode sits below VCM where the pmos side needs it
+XMFB cmb vcm cmtail vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference side
 XMFT cmtail ibias vss vss sky130_fd_pr__nfet_01v8 W=19.2 L=1 ad=5.568 as=5.568 pd=38.98 ps=38.98 $ 30 uA tail
 XMFC cma cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ load and mirror input
 XMFD cmb cmb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6.25 L=1 ad=1.8125 as=1.8125 pd=13.08 ps=13.08 $ balances the pair
 XMFE vcmfb cma vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12.5 L=1 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ doubles the current for a fast pole
-XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=38.4 L=4 ad=11.136 as=11.136 pd=77.38 ps=77.38 $ mirrors the CMFB share one to one
+XMFG vcmfb ibias vss vss sky130_fd_pr__nfet_01v8 W=11.5 L=1 ad=3.335 as=3.335 pd=23.58 ps=23.58 $ takes 18 uA of the amplifier current from the diode
+XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=12.8 L=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ carries what the split leaves, so the sinks see three times its gain
 
 * Summing node bias
 * Return each summing node to the raw output of its own side, so the OTA offset
