@@ -105,9 +105,13 @@ second local CI run with that setting, on commit cd6e1ad, ended SIGNOFF OPEN in
 41 min 56 s.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
-again at ngspice's default tolerances with a 1 ns step cap. The reference run did not
-finish within its 90 minutes (83 CPU-minutes beside other runs), so the two are not
-compared yet, and the item stands on the pending list.
+again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
+the settled 26-period window reads 716.53 mV with the options and 716.14 mV at the
+defaults, 0.39 mV or 0.027 % of full scale apart. The options' run took 14.6
+CPU-minutes and the reference 62.8. The peak summing-node excursion, which no row
+uses, reads 674 mV with the options and 950 mV at the defaults: the 5 ns step cap
+steps over the top of the chop-edge kick, so `ccca_settle`, with its 0.1 ns steps,
+is the bench for that figure.
 
 ### Block mismatch
 
@@ -143,11 +147,11 @@ proved to lose charge on the summing nodes, so its figures are not trusted: +FS 
 ![CCCA layout](doc/ccca_layout.png)
 
 `make layout` draws the CCCA with Magic from the kit's device generators
-(`layout/gostrel_ccca.tcl`), 229 x 374 um (85,700 um2). `signoff run signoff/ccca.toml`
-finds it DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched
-(215 devices, 11 ports), with 3.8 pF of extracted wiring capacitance. Its own row,
-the closed-loop gain of the block alone with the chopper stopped, reads -0.33 % at
-tt, -0.31 % at ss_cold and -0.41 % at ff_hot on the extracted layout. The planted
+(`layout/gostrel_ccca.tcl`), 282 x 374 um (105,300 um2). `signoff run signoff/ccca.toml`
+on commit 32ba1ff finds it DRC clean in the kit's KLayout deck and Magic's full rules,
+LVS matched (216 devices, 11 ports), with 4.5 pF of extracted wiring capacitance. Its
+own row, the closed-loop gain of the block alone with the chopper stopped, reads
+-0.38 % at tt, -0.36 % at ss_cold and -0.46 % at ff_hot on the extracted layout. The planted
 layout fault, a missing via on one C_GAIN top-plate strap, is caught by LVS.
 
 The channel's benches simulate the CCCA's schematic devices with every capacitor of
