@@ -91,10 +91,13 @@ accuracy: all
 	    "python3 measure/function_post.py --record-name hold.txt" tt -default-tolerances
 
 # Block benches under mismatch, 30 fixed-seed samples, too long for CI
+# Every sweep runs, and the target fails if any of them had a failing sample.
 mismatch: all
-	tclsh scripts/mismatch.tcl
-	tclsh scripts/mismatch.tcl --corner ss_cold --bench ccca_offset
-	tclsh scripts/mismatch.tcl --corner ss_hot --bench ccca_swing
+	status=0; \
+	tclsh scripts/mismatch.tcl || status=1; \
+	tclsh scripts/mismatch.tcl --corner ss_cold --bench ccca_offset || status=1; \
+	tclsh scripts/mismatch.tcl --corner ss_hot --bench ccca_swing || status=1; \
+	exit $$status
 
 # Block benches at the crossed corners, too long for CI
 crossed-corners: all
