@@ -105,7 +105,13 @@ foreach figure $figures {
     lassign $figure row name low high unit
     set list [expr {[info exists values($row)] ? $values($row) : {}}]
     set count [llength $list]
-    set limit [expr {$low ne "" ? "+-$high" : "<=$high"}]
+    if {$low ne "" && $high ne ""} {
+        set limit "+-$high"
+    } elseif {$low ne ""} {
+        set limit ">=$low"
+    } else {
+        set limit "<=$high"
+    }
     if {$count == 0} {
         set line [format "%-30s %6s %10s %10s %10s %10d %s" $name $limit - - - 0 $unit]
         puts $line
@@ -121,7 +127,14 @@ foreach figure $figures {
     foreach pair $list {
         lassign $pair index value
         set sum [expr {$sum + $value}]
-        set distance [expr {$low ne "" ? abs($value) : $value}]
+        # Pick the worst by the side the limit bounds
+        if {$low ne "" && $high ne ""} {
+            set distance [expr {abs($value)}]
+        } elseif {$low ne ""} {
+            set distance [expr {-$value}]
+        } else {
+            set distance $value
+        }
         if {$worst eq "" || $distance > $worst_distance} {
             set worst $value
             set worst_distance $distance
