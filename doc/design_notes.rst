@@ -84,6 +84,17 @@ Whole channel still over its CPU budget
    tolerances has not run, and device bypass was dropped as above. In a local CI run
    with eight whole-channel runs on eight cores, the 42.1 us staircase took 32.2 to
    35.9 CPU-minutes and the 36.2 us wake-up 27.3 to 30.6, so 30 to 34 per 40 us.
+   The held +0.5 FS alone on an otherwise light machine took 14.6 CPU-minutes for
+   22.4 us (26 per 40 us) on commit f229fe8, and agreed with ngspice's default
+   tolerances within 0.027 % of full scale (``make accuracy``); the looser settings
+   above were not tried again since.
+
+Full scale clips after a step from -FS
+   The first full-scale record stepped from -FS straight to code 1.125. The bridge
+   then sat at 100 % duty for two frames, the integrators wound up, and the frame
+   means still moved between 1516 and 1613 mV in the window, which read -3.2 % FS
+   with 3.35 % FS of drift in its last frame (commit 66c21da, tt). A step of 2.125 FS
+   is no audio signal, so ``make full-scale`` now holds code 1.125 after +FS.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
@@ -155,6 +166,15 @@ Offset bench bounded by gmin
    ngspice fell back to a transient one and printed a passing offset, so the bench
    prints 1000 mV when the summing-node and raw-output offsets disagree by more than
    1 mV.
+
+Summing-node check at the limit of the operating point
+   At ss_cold the bias element conducts about 6e-15 S, twelve decades below the
+   OTA's conductances. ``make mismatch`` found 14 of 30 ``ccca_offset`` samples at
+   ss_cold with the summing nodes 1.0 to 1.86 mV from the raw outputs, against the
+   bench's 1 mV check. The figure is the solver's, not the circuit's: the first of
+   those samples reads 1.46 mV with ngspice's sparse solver and 0.45 mV with KLU on
+   the same deck. The check stays as it is, the misses stand on the pending list, and
+   the nominal ss_cold run reads 0.33 mV.
 
 Summing-node bias rectified the chop-edge kicks
    With full scale held, each summing node swings from about 0.87 V to 1.83 V at one
