@@ -72,7 +72,7 @@ adds the crossings as corners to the project's configuration, and calls
 each figure against its limit, writes the table below to
 build/crossed_corners/table.rst, and exits with 1 when a figure misses its row or a
 run gives no value. ``tclsh scripts/crossed_corners.tcl --report`` tabulates the
-last runs again without simulating. The sweep took 24.6 CPU-minutes on commit 66c21da.
+last runs again without simulating. The sweep took 30.6 CPU-minutes on commit 32ba1ff.
 
 A limit marked budget is a design target from the architecture, not a row of the
 sign-off, and a miss there does not fail the script.
@@ -80,7 +80,7 @@ sign-off, and a miss there does not fail the script.
 Results
 -------
 
-The figures below are from commit 66c21da, made with ``make crossed-corners``: the
+The figures below are from commit 32ba1ff, made with ``make crossed-corners``: the
 blocks' schematics, with the CCCA as its schematic devices plus the capacitance that
 Magic extracts from its drawn layout.
 
@@ -240,61 +240,61 @@ Magic extracts from its drawn layout.
    * - ccca_settle
      - settle_ns
      - <= 250 (ccca_settling)
-     - 30.21
-     - 50.71
-     - 25.41
-     - 31.31
-     - 42.41
-     - 34.01
-     - 29.31
+     - 28.01
+     - 51.01
+     - 23.31
+     - 31.51
+     - 40.11
+     - 34.31
+     - 28.11
    * - ccca_noise
      - noise_nv
      - <= 20 (ccca_noise)
-     - 11.6
-     - 11.44
-     - 17.04
-     - 17.33
-     - 15.97
+     - 12.3
+     - 11.68
+     - 17.78
+     - 17.95
+     - 16.77
      - -
      - -
    * - ccca_loop
      - pm_deg
      - >= 60 (ccca_phase_margin)
-     - 79.08
-     - 77.63
-     - 77.21
-     - 74.05
-     - 79.77
+     - 79.04
+     - 77.29
+     - 77.37
+     - 73.53
+     - 79.84
      - -
      - -
    * - ccca_loop
      - cm_pm_deg
      - >= 45 (ccca_cm_phase_margin)
-     - 78.78
-     - 89.88
-     - 78.18
-     - 90.51
-     - 77.35
+     - 65.53
+     - 64.37
+     - 67.72
+     - 70.51
+     - 67.82
      - -
      - -
    * - ccca_offset
      - raw_offset_mv
      - -50 to 50 (ccca_dc_feedback)
-     - 4.947
-     - 4.843
-     - 4.889
-     - 4.92
-     - 4.9
+     - 4.948
+     - 4.848
+     - 4.888
+     - 4.921
+     - 4.899
      - -
      - -
    * - ccca_swing
      - stage_margin_mv
      - >= 0 (ccca_swing_margin)
-     - 44.28
-     - 50.43
-     - 15.45
-     - 24.14
-     - 28.56
+     - 44.19
+     - 50.83
+     - 15.01
+     - 30.92
+     - 28.97
      - -
      - -
    * - frame_timing
@@ -305,7 +305,7 @@ Magic extracts from its drawn layout.
      - 1.548
      - 2.384
      - 1.215
-     - 1.939
+     - 1.938
      - 1.569
    * - frame_timing
      - lead_max_ns
@@ -313,7 +313,7 @@ Magic extracts from its drawn layout.
      - 1.172
      - 1.624
      - 1.863
-     - 2.766
+     - 2.765
      - 1.466
      - 2.248
      - 1.885
@@ -329,11 +329,11 @@ Every row holds at every crossing except one:
   between 0.96 and 2.80 ns (ss_hot), so a later register clock would trade this
   case against the 3 ns bound. It stands on the pending list.
 
-Two cases that failed on the earlier run now hold. The output stage keeps every
-cascode, source and sink saturated at code 1.125 (least margin 15.5 mV at
-ff_hot_1v62 and 24.1 mV at ss_hot_low_rc; -38.9 and -35.2 mV before), and
-``ccca_offset`` at ss_cold_1v98 finds its summing nodes within 0.13 mV of the raw
-outputs (1.34 mV before, against the bench's 1 mV bound).
+Two cases that failed on the first run, on the CCCA schematic of commit 1bd9c71, now
+hold. The output stage keeps every cascode, source and sink saturated at code 1.125
+(least margin 15.0 mV at ff_hot_1v62 and 30.9 mV at ss_hot_low_rc; -38.9 and
+-35.2 mV before), and ``ccca_offset`` at ss_cold_1v98 finds its summing nodes within
+0.12 mV of the raw outputs (1.34 mV before, against the bench's 1 mV bound).
 
 Design budgets, which are not rows, missed at three crossings: the filter amplifier's
 gain is 69.0 dB at ff_hot_1v62 (budget 70 dB), its unity-gain frequency 29.5 MHz at
