@@ -150,11 +150,18 @@ its row: at ff, -20 C and 1.98 V the earliest element edge trails the hold openi
 
 ### Full scale
 
-`make full-scale` runs the staircase deck with the levels +FS (m_c 32), -FS (m_c 0)
-and code 1.125 (m_c 32, m_f 32). Its one run at tt had device bypass on, which later
-proved to lose charge on the summing nodes, so its figures are not trusted: +FS read
--1.13 % FS, -FS +0.80 % FS, and code 1.125 -3.03 % FS with its window still moving by
-3.2 % FS in the last frame. The record stands on the pending list.
+`make full-scale` runs the staircase deck with the levels -FS (m_c 0), +FS (m_c 32)
+and code 1.125 (m_c 32, m_f 32), the largest code the logic passes. On commit e24af34
+at tt (27.7 CPU-minutes for 42.1 us):
+
+| Level | Expected | Window mean | Error | Moved in the last frame |
+|---|---|---|---|---|
+| -FS | -1440.0 mV | -1430.4 mV | +0.66 % FS | +0.004 % FS |
+| +FS | 1440.0 mV | 1429.4 mV | -0.74 % FS | +0.032 % FS |
+| code 1.125 | 1620.0 mV | 1604.9 mV | -1.05 % FS | -0.148 % FS |
+
+Code 1.125 follows +FS. Stepped straight from -FS, the bridge clips at 100 % duty for
+two frames and the level is still moving in its window (see the design notes).
 
 ### Drawn CCCA
 
