@@ -94,8 +94,8 @@ Xprobe8 probe_mid probe_d7 probe_d7 probe_d7 sky130_fd_pr__pfet_01v8_lvt W=0.42 
 * gives pseudoa and pseudob, lumped onto the raw output, the summing node and
 * ground.
 .subckt summing_paths node raw resetd resetb vdd vss c_raw=1f c_node=1f c_static=1f
-XZn node resetd raw vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAn
-XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAp
+XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAn
+XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAp
 XR1 mid node node node sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA1
 XR2 mid raw raw raw sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA2
 Craw mid raw {c_raw}
@@ -267,15 +267,15 @@ set c_node = "$&c_node"
 save sump sumn xccca.rawp xccca.rawn xccca.pseudoa xccca.pseudob
 save @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[ibd]
 save @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xccca.xmzan.msky130_fd_pr__nfet_01v8_lvt[id] @m.xccca.xmzan.msky130_fd_pr__nfet_01v8_lvt[ibd]
-save @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8_lvt[ibd]
-save @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_lvt[ibd]
+save @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[id] @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[id] @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd]
+save @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[id] @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[ibd]
+save @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_hvt[ibd]
 foreach side a b
   foreach index $offsets
     save offset_{$side}{$index} xpaths_{$side}{$index}.mid
-    save @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8_lvt[ibd]
-    save @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_lvt[ibd]
+    save @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[id] @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[ibd]
+    save @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[ibd]
     save @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[ibd]
   end
 end
@@ -296,15 +296,21 @@ let n_first = floor(mean(time lt (t_end - 2*period))*length(time) + 0.5)
 * An asked value that was not saved reads as the instance's last value, a
 * single number that the formulas below would spread over the whole run.
 let missing = 0
-foreach device xccca.xmra1 xccca.xmrb1 xccca.xmzap xccca.xmzbp
+foreach device xccca.xmra1 xccca.xmrb1
   foreach value id ibd
     let asked = @m.{$device}.msky130_fd_pr__pfet_01v8_lvt[{$value}]
     let missing = missing + (length(asked) ne length(time)) + (vecmax(abs(asked)) eq 0)
   end
 end
+foreach device xccca.xmzap xccca.xmzbp
+  foreach value id ibd
+    let asked = @m.{$device}.msky130_fd_pr__pfet_01v8_hvt[{$value}]
+    let missing = missing + (length(asked) ne length(time)) + (vecmax(abs(asked)) eq 0)
+  end
+end
 foreach device xccca.xmzan xccca.xmzbn
   foreach value id ibd
-    let asked = @m.{$device}.msky130_fd_pr__nfet_01v8_lvt[{$value}]
+    let asked = @m.{$device}.msky130_fd_pr__nfet_01v8[{$value}]
     let missing = missing + (length(asked) ne length(time)) + (vecmax(abs(asked)) eq 0)
   end
 end
@@ -338,10 +344,10 @@ end
 * Currents into each summing node through every path that is not a capacitor
 let element_a = pdrain(v(xccca.pseudoa), sa, @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[ibd])
 let element_b = pdrain(v(xccca.pseudob), sb, @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[ibd])
-let reset_n_a = -ndrain(sa, ra, @m.xccca.xmzan.msky130_fd_pr__nfet_01v8_lvt[id], @m.xccca.xmzan.msky130_fd_pr__nfet_01v8_lvt[ibd])
-let reset_p_a = -pdrain(sa, ra, @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_lvt[ibd])
-let reset_n_b = -ndrain(sb, rb, @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8_lvt[id], @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8_lvt[ibd])
-let reset_p_b = -pdrain(sb, rb, @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_lvt[ibd])
+let reset_n_a = -ndrain(sa, ra, @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[id], @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd])
+let reset_p_a = -pdrain(sa, ra, @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[id], @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd])
+let reset_n_b = -ndrain(sb, rb, @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[id], @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[ibd])
+let reset_p_b = -pdrain(sb, rb, @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_hvt[id], @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_hvt[ibd])
 
 * Integrate each path over the last two chop periods
 let charges = vector(12)*0
@@ -409,12 +415,12 @@ foreach side a b
     let node = v(offset_{$side}{$index})
     let raw = raw_{$side}
     foreach value id ibd
-      let missing = missing + (length(@m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8_lvt[{$value}]) ne length(time))
-      let missing = missing + (length(@m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_lvt[{$value}]) ne length(time))
+      let missing = missing + (length(@m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[{$value}]) ne length(time))
+      let missing = missing + (length(@m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[{$value}]) ne length(time))
       let missing = missing + (length(@m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[{$value}]) ne length(time))
     end
-    let paths = -ndrain(node, raw, @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8_lvt[id], @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8_lvt[ibd])
-    let paths = paths - pdrain(node, raw, @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_lvt[ibd])
+    let paths = -ndrain(node, raw, @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[id], @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[ibd])
+    let paths = paths - pdrain(node, raw, @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[id], @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[ibd])
     let running = integ(paths)
     let switches_sweep_{$side}[k] = running[n_end] - running[n_mid]
     let paths = pdrain(v(xpaths_{$side}{$index}.mid), node, @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[ibd])

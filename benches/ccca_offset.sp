@@ -88,8 +88,8 @@ echo "tail_margin_mv = $&tail_margin_mv"
 let g_inner = @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds]
 let g_outer = @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds]
 let bias_g = g_inner*g_outer/(g_inner + g_outer)
-let leak_n = @m.xccca.xmzan.msky130_fd_pr__nfet_01v8_lvt[ibd]
-let leak_p = @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_lvt[ibd]
+let leak_n = @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd]
+let leak_p = @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd]
 let leak = abs(leak_n) + abs(leak_p)
 let leak_offset_mv = leak/bias_g*1e3
 echo "bias_conductance_s = $&bias_g"

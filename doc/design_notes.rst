@@ -186,6 +186,34 @@ Summing-node bias rectified the chop-edge kicks
    their return path, so it cannot show a walk set by forward-biased junctions. A
    scratch run of the old element in the same bench drifted only 1.1 mV.
 
+Summing-node walk measured per chop period
+   ``ccca_charge`` holds full scale for six chop periods without speeding up the bias
+   element, and integrates over the last period the charge that the reset switches
+   and the element's inner device deliver into each summing node, from the devices'
+   own currents. Probe devices with ammeters check each current's sign at the
+   operating point. Each chop-edge kick takes a summing node about 0.25 V above VDD at
+   ss_hot (1.87 V) and 0.26 V below ground. Above VDD the lvt reset pfet, its gate at
+   VDD, conducted: the net charge was -0.095 fC per period on sump at ss_hot,
+   -0.044 fC at tt and -1.60 fC at ff_hot, where the element itself rectified
+   -1.13 fC. The element's
+   small-signal conductance (6e-15 S at ss_cold to 6.5e-9 S at ff_hot) cannot return
+   that. Replicas of the paths, driven at common-mode offsets from -250 to +100 mV, put
+   the settled common mode at -170 mV (tt), -89 mV (ss_cold), -171 mV (ss_hot) and
+   -195 mV (ff_hot), beyond the tail's room at ss_hot. The well ties of the element,
+   above, kept only its own junctions reverse-biased, not the reset switches' on the
+   same node. These figures are from the CCCA of commit 66c21da.
+
+   Fix, first attempt: the reset pfets are hvt and the reset nfets standard
+   threshold, so the kicks no longer open their channels. On commit 32ba1ff with
+   that change, the charge per period on sump reads -0.0018 fC at ss_hot, +0.0035 fC
+   at tt, +0.0089 fC at ss_cold and -1.135 fC at ff_hot, almost all of it the element's
+   own. At ff_hot, where the element settles within the run, the summing nodes settle
+   192 mV low, which the tail's 305 mV of room there still covers. At the other
+   corners the element's midpoint moves over seconds, so the bench can bound its share
+   only by its full capacity either way, and that bound does not cross zero between
+   -250 and +100 mV: the bench prints 1000 there. The row ``ccca_walk_settled``
+   stands on the pending list with one attempt recorded.
+
 Cascodes out of saturation at code 1.125
    With the new currents the cascode bias diodes ran at 2.5 to 3 times the cascodes'
    current density, so the nmos cascode had -20 mV at ss_cold and the pmos cascode

@@ -148,7 +148,10 @@ of the whole channel.
        clock delay aligns the element and chopper edges within 0.2 ns at tt, which
        shrinks the kick at its source.
      - ``ccca_walk`` at ss_hot (20 frames of held full scale, walk accelerated),
-       ``frame_timing`` at every corner
+       ``frame_timing`` at every corner, and ``ccca_charge`` at every corner, which
+       found the reset pfet rectifying the kicks above VDD; the reset switches are
+       now hvt and standard-threshold devices, and the row ``ccca_walk_settled`` is
+       pending
    * - ``ccca_dc_feedback`` could not fail, because ngspice's gmin of 1e-12 S
        bounded the raw offset whatever the pseudo-resistor did, and the deck never
        checked that its operating point converged.

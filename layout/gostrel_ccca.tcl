@@ -156,6 +156,7 @@ set models {
     nl sky130_fd_pr__nfet_01v8_lvt
     p sky130_fd_pr__pfet_01v8
     pl sky130_fd_pr__pfet_01v8_lvt
+    ph sky130_fd_pr__pfet_01v8_hvt
 }
 
 # A device is {cell pins wires}: pins are {net x y}, wires are {layer x0 y0 x1 y1}.
@@ -311,10 +312,10 @@ mosdev XMRB1 pl $pseudo_w $pseudo_l 0 {pseudob sumn sumn sumn}
 mosdev XMRB2 pl $pseudo_w $pseudo_l 0 {pseudob rawn rawn rawn}
 
 # Reset
-mosdev XMZAn nl $reset_n_w $reset_n_l 0 {sump resetd rawp vss}
-mosdev XMZAp pl $reset_p_w $reset_p_l 0 {sump resetb rawp vdd}
-mosdev XMZBn nl $reset_n_w $reset_n_l 0 {sumn resetd rawn vss}
-mosdev XMZBp pl $reset_p_w $reset_p_l 0 {sumn resetb rawn vdd}
+mosdev XMZAn n $reset_n_w $reset_n_l 0 {sump resetd rawp vss}
+mosdev XMZAp ph $reset_p_w $reset_p_l 0 {sump resetb rawp vdd}
+mosdev XMZBn n $reset_n_w $reset_n_l 0 {sumn resetd rawn vss}
+mosdev XMZBp ph $reset_p_w $reset_p_l 0 {sumn resetb rawn vdd}
 mosdev XMZI1n n $reset_inv_n_w $logic_l 0 {resetb reset vss vss}
 mosdev XMZI1p p $reset_inv_p_w $logic_l 0 {resetb reset vdd vdd}
 mosdev XMZI2n n $reset_inv_n_w $logic_l 0 {resetd resetb vss vss}

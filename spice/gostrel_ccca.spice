@@ -62,10 +62,10 @@ XMRB1 pseudob sumn sumn sumn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as
 XMRB2 pseudob rawn rawn rawn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
 
 * Reset switches
-XMZAn sump resetd rawp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
-XMZAp sump resetb rawp vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
-XMZBn sumn resetd rawn vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
-XMZBp sumn resetb rawn vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small to limit charge injection
+XMZAn sump resetd rawp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold, so a chop-edge kick below ground barely opens it
+XMZAp sump resetb rawp vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high threshold, so a chop-edge kick above VDD does not open it
+XMZBn sumn resetd rawn vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold, so a chop-edge kick below ground barely opens it
+XMZBp sumn resetb rawn vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high threshold, so a chop-edge kick above VDD does not open it
 
 * Reset buffer
 XMZI1n resetb reset vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the logic
