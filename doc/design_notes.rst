@@ -352,8 +352,9 @@ Power-down current read during start-up
    The first cut averaged the first 3 us after a ``uic`` start, which counted the
    charging of floating nodes. The bench now starts from the operating point, runs
    1 s with Gear integration (the trapezoidal rule rang at 20 ms steps) and fails
-   unless two late windows agree within 0.1 %. It reads 154 uA at ff_hot, 103 uA of it
-   in the bridge's high-side switches and 46 uA in the CDAC drivers.
+   unless two late windows agree within 0.1 %. It read 154 uA at ff_hot, 103 uA of it
+   in the bridge's high-side switches and 46 uA in the CDAC drivers, and 147 uA in
+   the local CI run on commit 2472f04.
 
 Comparator input range
    At a full-scale crossing one input pair sits near VCM + 0.36 V and the other near

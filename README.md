@@ -37,43 +37,57 @@ built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from a local run of `.ci/run` on a clean clone of commit 10a5611
-(`signoff run signoff/gostrel.toml`), with the logic co-simulated in every
-whole-channel run. Own rows are the project's, not the specification's.
+The figures come from a local run of `.ci/run` on a clean clone of commit 2472f04
+with an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated
+in every whole-channel run. It ended SIGNOFF OPEN with exit 0. Own rows are the
+project's, not the specification's.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, worst level error | at most 2 % FS | 0.24 % | | | | met |
-| function, worst level error | at most 2 % FS | 0.24 % | 0.49 % | 0.51 % | 0.28 % | met |
-| gain at +0.5 FS | within 2 % | -0.48 % | -0.95 % | -0.60 % | -0.46 % | met |
+| function_typical, worst level error | at most 2 % FS | 0.26 % | | | | met |
+| function, worst level error | at most 2 % FS | 0.26 % | 0.46 % | 0.51 % | 0.20 % | met |
+| gain at +0.5 FS | within 2 % | -0.52 % | -0.52 % | -0.58 % | -0.32 % | met |
 | wake-up at idle | at most 30 us | 0 us | 0 us | 0 us | 0 us | met |
-| pop during wake-up | at most 20 mV | 0.18 mV | 0.10 mV | 0.12 mV | 0.00 mV | met |
-| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 11.0, 10.6, 0 us; 0.45, 0, 0.08 mV | | | | met |
-| supply current at idle | at most 2.4 mA | 1.68 mA analog | | | | open: the logic's share from the flow is missing |
-| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 12.9 | 11.8 | 16.0 | 15.4 | met |
-| CCCA settling after the dead-band | at most 250 ns | 54.8 ns | 58.8 ns | 61.9 ns | 46.5 ns | met |
-| CCCA phase margin | at least 60 deg | 78.5 | 74.5 | 75.6 | 80.2 | met |
-| CCCA common-mode phase margin | at least 45 deg | 85.0 | 113.7 | 113.2 | 78.4 | met |
+| pop during wake-up | at most 20 mV | 0.40 mV | 0.13 mV | 0.19 mV | 0.00 mV | met |
+| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 10.6, 0, 10.9 us; 0.64, 0.31, 0.26 mV | | | | met |
+| supply current at idle | at most 2.4 mA | 1.69 mA analog | | | | open: the logic's share from the flow is missing |
+| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 14.3 | 13.1 | 17.6 | 17.2 | met |
+| CCCA settling after the dead-band | at most 250 ns | 33.7 ns | 40.6 ns | 38.4 ns | 28.3 ns | met |
+| CCCA phase margin | at least 60 deg | 77.3 | 70.9 | 74.4 | 78.9 | met |
+| CCCA common-mode phase margin | at least 45 deg | 66.5 | 69.1 | 70.7 | 66.6 | met |
 | loop filter amplifier phase margin | at least 60 deg | 77.9 | 68.7 | 80.4 | 74.5 | met |
 | loop filter common-mode phase margin | at least 45 deg | 83.2 | 85.9 | 81.6 | 78.8 | met |
 | bias start-up | at most 5 us | 0.57 us | 0.70 us | 0.71 us | 0.52 us | met |
 | power-down current (stretch, ff_hot) | at most 1 uA | | | | 147 uA | not met |
-| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 4.99 mV | 4.92 mV | 4.90 mV | met |
+| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 5.80 mV | 4.92 mV | 4.90 mV | met |
 | comparator delay at full scale, rise and fall (own) | at most 8 ns | 2.05, 1.51 ns | 2.52, 2.52 ns | 2.43, 2.02 ns | 1.95, 1.01 ns | met |
-| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.49 to 1.76 ns | 2.23 to 2.57 ns | 2.46 to 2.82 ns | 1.21 to 1.46 ns | met |
-| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.42 mV | | met |
-| input pair tail vds - vdsat in that run (own) | at least 0 | | | 20.4 mV | | met |
-| cascode vds - vdsat with code 1.125 held (own) | at least 0 | 20.3 mV | 16.0 mV | -37.5 mV | 18.9 mV | not met at ss_hot |
+| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.45 to 1.73 ns | 2.22 to 2.56 ns | 2.42 to 2.80 ns | 1.20 to 1.45 ns | met |
+| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.12 mV | | met |
+| input pair tail vds - vdsat in that run (own) | at least 0 | | | 85.3 mV | | met |
+| summing-node common mode where the charge per chop period balances, no acceleration (own) | within 10 mV | 1000 | 1000 | 1000 | -192 mV | not met |
+| output stage vds - vdsat with code 1.125 held (own) | at least 0 | 41.1 mV | 46.0 mV | 30.9 mV | 28.9 mV | met |
+
+The CCCA rows, the walk rows and the CCCA inside every whole-channel run use the
+CCCA's schematic devices with the capacitance extracted from its drawn layout. The
+other blocks are schematics.
+
+The walk row prints 1000 where its bench cannot conclude: at tt, ss_cold and ss_hot
+the bias element's midpoint moves over seconds, and the bound that its full capacity
+leaves either way does not cross zero between -250 and +100 mV. At ff_hot, where it
+settles within the run, the element itself rectifies the chop-edge kicks and the
+summing nodes settle 192 mV low, which the tail's 305 mV of room there covers. The
+row stands on the pending list; the design notes hold the mechanism and the attempt
+made against it.
 
 Under mismatch the wake-up is the unmute at 10.46 us plus the loop's settling onto
-the sample's offset (final values of -3.0, -2.3 and -0.4 mV); the third sample never
-leaves the 2 mV band. The wake-up at the corners reads 0 us because the 26-period mean of the idle output stays within
-2 mV of its final value from the release on. The bench fails unless reset falls
-(10.46 us after the release at every corner) and the bridge runs in the last window
-(26 rising edges of OUTP, common mode 0.48 to 0.50 of the supply). Every settled
-window moved by at most 0.13 % of full scale against the window one frame earlier.
-The summing nodes swing by up to 1.19 V from their common mode at a chop edge with
-full scale held (`ccca_settle`, ff_hot).
+the sample's offset (final values of -2.6, -1.0 and -2.9 mV); the second sample never
+leaves the 2 mV band. The wake-up at the corners reads 0 us because the 26-period
+mean of the idle output stays within 2 mV of its final value from the release on.
+The bench fails unless reset falls (10.46 us after the release at every corner) and
+the bridge runs in the last window (26 rising edges of OUTP, common mode 0.48 to 0.50
+of the supply). Every settled staircase window moved by at most 0.14 % of full scale
+against the window one frame earlier. The idle analog current is 1.69 mA at tt, 1.23
+at ss_cold, 1.59 at ss_hot and 2.49 at ff_hot.
 
 The model rows (dynamic range, THD+N, class-D loop phase margin, model agreement),
 the logic's bench and reset test, and the flow's slack and violations have no figure
@@ -92,17 +106,15 @@ design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 33.4 | 35.9 | 33.6 | 32.2 |
-| `wake` | 36.2 us | 28.5 | 30.6 | 27.8 | 27.3 |
+| `function` | 42.1 us | 30.4 | 33.1 | 31.0 | 29.5 |
+| `wake` | 36.2 us | 25.8 | 27.6 | 25.8 | 24.5 |
 
-The CPU-minutes above are from the same local CI run, with eight whole-channel runs
-sharing the eight cores. That is 30 to 34 CPU-minutes per 40 us, against the
+The CPU-minutes above are from the same local CI run, with twelve sign-off runs
+sharing the eight cores. That is 28 to 31 CPU-minutes per 40 us, against the
 architecture's budget of 15, and stands on the pending list. The three mismatch
-samples of `wake` took 22.0 to 22.7 CPU-minutes each in a second wave. That CI run
-took 55 min 49 s of its 120, against the aim of 30. Since then `make signoff` starts
-half again as many runs as there are cores, so the second wave shares the first. A
-second local CI run with that setting, on commit cd6e1ad, ended SIGNOFF OPEN in
-41 min 56 s.
+samples of `wake` took 26.3 to 27.3 CPU-minutes each. The CI run took 47 min 55 s and
+343 CPU-minutes, against the aim of 45 minutes; the whole-channel runs are 306 of
+those CPU-minutes.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
@@ -192,12 +204,12 @@ figure and the logic fault wait for the model and the logic bench.
 
 ### Blocks at tt
 
-Each figure is from the schematic at tt, printed by `signoff sim signoff/gostrel.toml BENCH --corner tt`.
+Each figure is from the schematic at tt (the CCCA with its extracted capacitance), printed by `signoff sim signoff/gostrel.toml BENCH --corner tt` on the netlists of commit 2472f04 or earlier where the block has not changed since.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
-| gostrel_clock, gostrel_cdac | `frame_timing` | hold opens 1.54 ns after the MCLK pin edge, element and chopper edges 1.49 to 1.76 ns after the hold, plate edges 77 ps |
-| gostrel_ccca | `ccca_offset` | 4.9 mV raw offset for 5 mV of pair offset, chopper stopped, 711 uA |
+| gostrel_clock, gostrel_cdac | `frame_timing` | hold opens 1.64 ns after the MCLK pin edge, element and chopper edges 1.45 to 1.73 ns after the hold, plate edges 77 ps |
+| gostrel_ccca | `ccca_offset` | 4.9 mV raw offset for 5 mV of pair offset, chopper stopped; output common mode 18 mV below VCM, tail 179 mV above saturation |
 | gostrel_opamp | `opamp_ac` | 73.2 dB, 36.3 MHz, 33.6 nV/rtHz at 1 kHz, 219 uA |
 | gostrel_triangle | `triangle_amp` | peak differential 0.496 VDD |
 | gostrel_comparator | `comparator_delay` | 2.05 ns rising and 1.51 ns falling at full scale |
