@@ -195,11 +195,64 @@ of the whole channel.
        a fast falling edge in that delay and a 5 ns step cap. Each whole-channel
        deck prints its CPU time (``cpu_minutes``). Device bypass was tried and
        dropped, because it lost charge on the summing nodes. The budget is not met.
-     - CPU time per run in the README, pending ``whole_channel_cpu`` and
-       ``accuracy_check``
+     - CPU time per run in the README, pending ``whole_channel_cpu``, and
+       ``make accuracy`` (0.027 % of full scale against ngspice's defaults)
    * - The pop low-pass started from the first sample, which holds the ``uic``
        power-on ring, so a mismatch sample reported the filter's own decay.
      - serious
      - The filter starts at rest at the mean of the muted window just ahead of the
        PD release and sees the record only from there.
      - ``wake``, test ``test_wake_post_ignores_a_glitch_ahead_of_the_release``
+
+Cases found at the corners and under mismatch
+---------------------------------------------
+
+These cases came up in the runs that closed the corners: the corner runs themselves,
+``make mismatch``, ``make crossed-corners``, ``make full-scale`` and the per-period
+charge bench. Each figure is from the CCCA's schematic devices with its extracted
+capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The CMFB placed the output common mode through its own error, which moved
+       with a sigma of 24 mV under mismatch at ss_cold: two of 30 samples put the
+       tail in triode, and the output stage lost saturation at code 1.125 in
+       ss_hot samples (-9.1 mV).
+     - serious
+     - A fixed sink at the CMFB mirror's input gives the sinks three times the
+       diode's current and the loop four times its transconductance; a wider
+       sensing transistor sets the common mode just below VCM on purpose.
+     - ``make mismatch`` (tail 32.4 mV worst at ss_cold, output stage 5.3 mV worst
+       at ss_hot, 30 samples each), ``ccca_loop`` at every corner
+   * - Chop-edge kicks lift a summing node 0.25 V above VDD and 0.26 V below
+       ground; the lvt reset pfet conducted above VDD and walked the summing
+       nodes 170 mV down under held full scale.
+     - serious
+     - The reset pfets are hvt and the reset nfets standard threshold. The bias
+       element still rectifies the kicks at ff_hot (192 mV settled walk); not
+       fixed.
+     - ``ccca_charge`` at every corner, row ``ccca_walk_settled`` pending
+   * - At ss_cold the bias element's 6e-15 S is below what the operating point
+       resolves, so the summing-node check of ``ccca_offset`` trips in 14 of 30
+       mismatch samples.
+     - minor
+     - None; the check stands and the misses are listed.
+     - ``make mismatch``, pending ``mismatch_ccca_offset_cold``
+   * - A step from -FS to code 1.125 clips the bridge for two frames, and the
+       level still moves in its window.
+     - minor
+     - ``make full-scale`` holds code 1.125 after +FS, where it settles within
+       0.15 % of full scale.
+     - ``make full-scale``
+   * - At ff, -20 C and 1.98 V the earliest element edge trails the hold opening
+       by 0.96 ns against the own row's 1 ns.
+     - minor
+     - None; a later register clock would trade it against the 3 ns bound at
+       ss_hot (2.80 ns).
+     - ``make crossed-corners``, pending ``crossed_frame_timing``
