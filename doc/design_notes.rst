@@ -157,7 +157,7 @@ CMFB margin lost with the smaller sink share
 Tail in triode at ss_cold
    A 560 uA tail in W = 84 um had -19 mV of vds - vdsat. The reference diode and every
    mirror copied from it are twice as wide, which leaves +33 mV at ss_cold and +16 mV
-   at ss_hot. The margin is thin and has not been run under mismatch.
+   at ss_hot. The margin is thin; the CMFB note below gives it under mismatch.
 
 Offset bench bounded by gmin
    At gmin = 1e-15 S the ss_cold bias element (6e-15 S) was still set by the gmin on
