@@ -82,7 +82,8 @@ Results
 
 The figures below are from commit 32ba1ff, made with ``make crossed-corners``: the
 blocks' schematics, with the CCCA as its schematic devices plus the capacitance that
-Magic extracts from its drawn layout.
+Magic extracts from its drawn layout. The CCCA's reset switches changed after it
+(commit 2472f04), and the sweep has not been run again since.
 
 .. list-table::
    :header-rows: 1

@@ -131,7 +131,9 @@ is the bench for that figure.
 tt the CCCA offset, the comparator at full scale and the bias start-up, at ss_cold the
 CCCA offset again for the room under the input pair, and at ss_hot the CCCA output
 stage at code 1.125. The figures are from commit 32ba1ff, with the CCCA as its
-schematic devices plus Magic's extracted capacitance.
+schematic devices plus Magic's extracted capacitance. The reset switches changed
+after it (commit 2472f04), and the sweep was not run again since; the nominal ss_cold
+`ccca_offset` in CI now finds the summing nodes 0.84 mV from the raw outputs.
 
 | Figure | Corner | Limit | Worst | Mean | Sigma |
 |---|---|---|---|---|---|
@@ -156,7 +158,8 @@ read -9.1 to 27.1 mV (see the design notes).
 
 `make crossed-corners` runs each block's shortest bench at the supply, temperature
 and passive corners that the four sign-off corners leave out. The table and what
-failed there are in `doc/crossed_corners.rst`, from commit 32ba1ff. One figure misses
+failed there are in `doc/crossed_corners.rst`, from commit 32ba1ff, before the reset
+switches changed; the sweep was not run again since. One figure misses
 its row: at ff, -20 C and 1.98 V the earliest element edge trails the hold opening by
 0.96 ns against the own row's 1 ns. It stands on the pending list.
 
