@@ -72,7 +72,7 @@ adds the crossings as corners to the project's configuration, and calls
 each figure against its limit, writes the table below to
 build/crossed_corners/table.rst, and exits with 1 when a figure misses its row or a
 run gives no value. ``tclsh scripts/crossed_corners.tcl --report`` tabulates the
-last runs again without simulating. The sweep took 30.6 CPU-minutes on commit 32ba1ff.
+last runs again without simulating. The sweep took 31.9 CPU-minutes on commit a2d4b7e.
 
 A limit marked budget is a design target from the architecture, not a row of the
 sign-off, and a miss there does not fail the script.
@@ -80,10 +80,10 @@ sign-off, and a miss there does not fail the script.
 Results
 -------
 
-The figures below are from commit 32ba1ff, made with ``make crossed-corners``: the
-blocks' schematics, with the CCCA as its schematic devices plus the capacitance that
-Magic extracts from its drawn layout. The CCCA's reset switches changed after it
-(commit 2472f04), and the sweep has not been run again since.
+The figures below are from commit a2d4b7e, whose netlists are those of the local CI
+run on 2472f04, made with ``make crossed-corners``: the blocks' schematics, with the
+CCCA as its schematic devices plus the capacitance that Magic extracts from its drawn
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -242,7 +242,7 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - settle_ns
      - <= 250 (ccca_settling)
      - 28.01
-     - 51.01
+     - 50.81
      - 23.31
      - 31.51
      - 40.11
@@ -254,7 +254,7 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - 12.3
      - 11.68
      - 17.78
-     - 17.95
+     - 17.88
      - 16.77
      - -
      - -
@@ -264,7 +264,7 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - 79.04
      - 77.29
      - 77.37
-     - 73.53
+     - 73.45
      - 79.84
      - -
      - -
@@ -274,17 +274,17 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - 65.53
      - 64.37
      - 67.72
-     - 70.51
+     - 69.47
      - 67.82
      - -
      - -
    * - ccca_offset
      - raw_offset_mv
      - -50 to 50 (ccca_dc_feedback)
-     - 4.948
-     - 4.848
+     - 4.949
+     - 5.373
      - 4.888
-     - 4.921
+     - 4.922
      - 4.899
      - -
      - -
@@ -292,10 +292,10 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - stage_margin_mv
      - >= 0 (ccca_swing_margin)
      - 44.19
-     - 50.83
-     - 15.01
+     - 50.84
+     - 14.92
      - 30.92
-     - 28.97
+     - 28.98
      - -
      - -
    * - frame_timing
@@ -303,7 +303,7 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - >= 1 (frame_timing_lead_min)
      - 0.9606 MISS
      - 1.366
-     - 1.548
+     - 1.547
      - 2.384
      - 1.215
      - 1.938
@@ -313,7 +313,7 @@ Magic extracts from its drawn layout. The CCCA's reset switches changed after it
      - <= 3 (frame_timing_lead_max)
      - 1.172
      - 1.624
-     - 1.863
+     - 1.862
      - 2.765
      - 1.466
      - 2.248
@@ -332,9 +332,9 @@ Every row holds at every crossing except one:
 
 Two cases that failed on the first run, on the CCCA schematic of commit 1bd9c71, now
 hold. The output stage keeps every cascode, source and sink saturated at code 1.125
-(least margin 15.0 mV at ff_hot_1v62 and 30.9 mV at ss_hot_low_rc; -38.9 and
+(least margin 14.9 mV at ff_hot_1v62 and 30.9 mV at ss_hot_low_rc; -38.9 and
 -35.2 mV before), and ``ccca_offset`` at ss_cold_1v98 finds its summing nodes within
-0.12 mV of the raw outputs (1.34 mV before, against the bench's 1 mV bound).
+0.40 mV of the raw outputs (1.34 mV before, against the bench's 1 mV bound).
 
 Design budgets, which are not rows, missed at three crossings: the filter amplifier's
 gain is 69.0 dB at ff_hot_1v62 (budget 70 dB), its unity-gain frequency 29.5 MHz at

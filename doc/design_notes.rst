@@ -170,11 +170,12 @@ Offset bench bounded by gmin
 Summing-node check at the limit of the operating point
    At ss_cold the bias element conducts about 6e-15 S, twelve decades below the
    OTA's conductances. ``make mismatch`` found 14 of 30 ``ccca_offset`` samples at
-   ss_cold with the summing nodes 1.0 to 1.86 mV from the raw outputs, against the
-   bench's 1 mV check. The figure is the solver's, not the circuit's: the first of
-   those samples reads 1.46 mV with ngspice's sparse solver and 0.45 mV with KLU on
-   the same deck. The check stays as it is, the misses stand on the pending list, and
-   the nominal ss_cold run reads 0.33 mV.
+   ss_cold on commit 32ba1ff with the summing nodes 1.0 to 1.86 mV from the raw
+   outputs, against the bench's 1 mV check, and 13 of 30 (up to 2.59 mV) on a2d4b7e
+   with the new reset switches. The figure depends on the solver: the first of those
+   samples reads 1.46 mV with ngspice's sparse solver and 0.45 mV with KLU on the
+   same deck. The check stays as it is, the misses stand on the pending list, and the
+   nominal ss_cold run in CI reads 0.84 mV.
 
 Summing-node bias rectified the chop-edge kicks
    With full scale held, each summing node swings from about 0.87 V to 1.83 V at one

@@ -228,7 +228,7 @@ capacitance.
      - A fixed sink at the CMFB mirror's input gives the sinks three times the
        diode's current and the loop four times its transconductance; a wider
        sensing transistor sets the common mode just below VCM on purpose.
-     - ``make mismatch`` (tail 32.4 mV worst at ss_cold, output stage 5.3 mV worst
+     - ``make mismatch`` (tail 32.5 mV worst at ss_cold, output stage 5.3 mV worst
        at ss_hot, 30 samples each), ``ccca_loop`` at every corner
    * - Chop-edge kicks lift a summing node 0.25 V above VDD and 0.26 V below
        ground; the lvt reset pfet conducted above VDD and walked the summing
@@ -239,7 +239,7 @@ capacitance.
        fixed.
      - ``ccca_charge`` at every corner, row ``ccca_walk_settled`` pending
    * - At ss_cold the bias element's 6e-15 S is below what the operating point
-       resolves, so the summing-node check of ``ccca_offset`` trips in 14 of 30
+       resolves, so the summing-node check of ``ccca_offset`` trips in 13 of 30
        mismatch samples.
      - minor
      - None; the check stands and the misses are listed.

@@ -130,24 +130,23 @@ is the bench for that figure.
 `make mismatch` runs 30 fixed-seed samples of the benches where matching matters: at
 tt the CCCA offset, the comparator at full scale and the bias start-up, at ss_cold the
 CCCA offset again for the room under the input pair, and at ss_hot the CCCA output
-stage at code 1.125. The figures are from commit 32ba1ff, with the CCCA as its
-schematic devices plus Magic's extracted capacitance. The reset switches changed
-after it (commit 2472f04), and the sweep was not run again since; the nominal ss_cold
-`ccca_offset` in CI now finds the summing nodes 0.84 mV from the raw outputs.
+stage at code 1.125. The figures are from commit a2d4b7e, whose netlists are those
+of the local CI run, with the CCCA as its schematic devices plus Magic's extracted
+capacitance.
 
 | Figure | Corner | Limit | Worst | Mean | Sigma |
 |---|---|---|---|---|---|
-| CCCA raw offset for 5 mV of pair offset (`ccca_offset`) | tt | within 50 mV | 8.35 mV | 5.07 mV | 1.29 mV |
+| CCCA raw offset for 5 mV of pair offset (`ccca_offset`) | tt | within 50 mV | 8.34 mV | 5.08 mV | 1.29 mV |
 | input pair tail vds - vdsat (`ccca_offset`) | tt | at least 0 | 151 mV | 178 mV | 12 mV |
 | comparator delay at full scale, rising | tt | at most 8 ns | 4.42 ns | 2.26 ns | 1.01 ns |
 | comparator delay at full scale, falling | tt | at most 8 ns | 4.00 ns | 2.48 ns | 0.83 ns |
 | bias start-up | tt | at most 5 us | 0.614 us | 0.572 us | 0.015 us |
-| input pair tail vds - vdsat (`ccca_offset`) | ss_cold | at least 0 | 32.4 mV | 56.1 mV | 10.8 mV |
-| CCCA raw offset, the 16 samples that passed their check | ss_cold | within 50 mV | 8.94 mV | 5.35 mV | 1.78 mV |
-| output stage vds - vdsat at code 1.125 (`ccca_swing`) | ss_hot | at least 0 | 5.3 mV | 26.2 mV | 6.8 mV |
+| input pair tail vds - vdsat (`ccca_offset`) | ss_cold | at least 0 | 32.5 mV | 56.1 mV | 10.8 mV |
+| CCCA raw offset, the 17 samples that passed their check | ss_cold | within 50 mV | 8.69 mV | 5.43 mV | 1.44 mV |
+| output stage vds - vdsat at code 1.125 (`ccca_swing`) | ss_hot | at least 0 | 5.3 mV | 26.1 mV | 6.8 mV |
 
-Misses: at ss_cold, 14 of the 30 `ccca_offset` samples trip the bench's check that
-the summing nodes sit within 1 mV of the raw outputs (0.13 to 1.86 mV over all 30).
+Misses: at ss_cold, 13 of the 30 `ccca_offset` samples trip the bench's check that
+the summing nodes sit within 1 mV of the raw outputs (0.12 to 2.59 mV over all 30).
 There the bias element conducts about 6e-15 S, and the solver's own error is of that
 size: one of those samples reads 1.46 mV with the sparse solver and 0.45 mV with KLU.
 The misses stand on the pending list. Before the CMFB was reworked, 2 of 30 ss_cold
@@ -158,8 +157,7 @@ read -9.1 to 27.1 mV (see the design notes).
 
 `make crossed-corners` runs each block's shortest bench at the supply, temperature
 and passive corners that the four sign-off corners leave out. The table and what
-failed there are in `doc/crossed_corners.rst`, from commit 32ba1ff, before the reset
-switches changed; the sweep was not run again since. One figure misses
+failed there are in `doc/crossed_corners.rst`, from commit a2d4b7e. One figure misses
 its row: at ff, -20 C and 1.98 V the earliest element edge trails the hold opening by
 0.96 ns against the own row's 1 ns. It stands on the pending list.
 
