@@ -72,9 +72,9 @@ Vprobe6 probe_low probe_d6 0
 Xprobe1 probe_d1 probe_ref probe_ref probe_ref sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprobe2 probe_d2 probe_ref probe_ref probe_ref sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xprobe3 probe_d3 probe_high probe_ref probe_ref sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xprobe4 probe_d4 probe_gate probe_source vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xprobe5 probe_d5 probe_gate probe_source vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xprobe6 probe_d6 probe_low probe_source vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xprobe4 probe_d4 probe_gate probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xprobe5 probe_d5 probe_gate probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xprobe6 probe_d6 probe_low probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bias element copy with 300 mV across it
 * Its current is the most that either outer terminal can feed into the
@@ -197,11 +197,11 @@ let probe_meter[5] = i(vprobe6)
 let probe_formula[0] = pdrain(v(probe_d1), v(probe_ref), @m.xprobe1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xprobe1.msky130_fd_pr__pfet_01v8_lvt[ibd])
 let probe_formula[1] = pdrain(v(probe_d2), v(probe_ref), @m.xprobe2.msky130_fd_pr__pfet_01v8_lvt[id], @m.xprobe2.msky130_fd_pr__pfet_01v8_lvt[ibd])
 let probe_formula[2] = pdrain(v(probe_d3), v(probe_ref), @m.xprobe3.msky130_fd_pr__pfet_01v8_lvt[id], @m.xprobe3.msky130_fd_pr__pfet_01v8_lvt[ibd])
-let probe_formula[3] = ndrain(v(probe_d4), v(probe_source), @m.xprobe4.msky130_fd_pr__nfet_01v8_lvt[id], @m.xprobe4.msky130_fd_pr__nfet_01v8_lvt[ibd])
-let probe_formula[4] = ndrain(v(probe_d5), v(probe_source), @m.xprobe5.msky130_fd_pr__nfet_01v8_lvt[id], @m.xprobe5.msky130_fd_pr__nfet_01v8_lvt[ibd])
-let probe_formula[5] = ndrain(v(probe_d6), v(probe_source), @m.xprobe6.msky130_fd_pr__nfet_01v8_lvt[id], @m.xprobe6.msky130_fd_pr__nfet_01v8_lvt[ibd])
+let probe_formula[3] = ndrain(v(probe_d4), v(probe_source), @m.xprobe4.msky130_fd_pr__nfet_01v8[id], @m.xprobe4.msky130_fd_pr__nfet_01v8[ibd])
+let probe_formula[4] = ndrain(v(probe_d5), v(probe_source), @m.xprobe5.msky130_fd_pr__nfet_01v8[id], @m.xprobe5.msky130_fd_pr__nfet_01v8[ibd])
+let probe_formula[5] = ndrain(v(probe_d6), v(probe_source), @m.xprobe6.msky130_fd_pr__nfet_01v8[id], @m.xprobe6.msky130_fd_pr__nfet_01v8[ibd])
 let probe_junction[2] = @m.xprobe3.msky130_fd_pr__pfet_01v8_lvt[ibd]
-let probe_junction[5] = -@m.xprobe6.msky130_fd_pr__nfet_01v8_lvt[ibd]
+let probe_junction[5] = -@m.xprobe6.msky130_fd_pr__nfet_01v8[ibd]
 let sign_check_error = 0
 let k = 0
 while k < 6
