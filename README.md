@@ -114,7 +114,10 @@ sharing the eight cores. That is 28 to 31 CPU-minutes per 40 us, against the
 architecture's budget of 15, and stands on the pending list. The three mismatch
 samples of `wake` took 26.3 to 27.3 CPU-minutes each. The CI run took 47 min 55 s and
 343 CPU-minutes, against the aim of 45 minutes; the whole-channel runs are 306 of
-those CPU-minutes.
+those CPU-minutes. A second local CI run, on commit a1d4f7a (one bench's sign probes
+changed model since), printed the same figures for every row, ended SIGNOFF OPEN with
+exit 0 and took 49 min 6 s and 356 CPU-minutes; there `function` took 30.6 to 34.0
+CPU-minutes and `wake` 25.1 to 29.1.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
