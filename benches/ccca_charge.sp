@@ -76,85 +76,187 @@ Xprobe4 probe_d4 probe_gate probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 
 Xprobe5 probe_d5 probe_gate probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xprobe6 probe_d6 probe_low probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Bias element copy with 300 mV across it
-* Its current is the most that either outer terminal can feed into the
-* midpoint, which bounds the element's net charge per chop period once the
-* midpoint is periodic.
-Vprobe_wide probe_wide 0 1.2
-Vprobe7 probe_wide probe_d7 0
-Xprobe7 probe_mid probe_ref probe_ref probe_ref sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xprobe8 probe_mid probe_d7 probe_d7 probe_d7 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Replicas of every path into the summing nodes
-* Controlled sources sense each summing node, its raw output and the reset
+* Controlled sources sense each summing node, its gain capacitor's far plate,
+* its raw output, the other side's nodes, the choppers' outputs and the reset
 * lines, so the replicas load nothing. Each replica sees its summing node moved
 * by a fixed DC offset from -250 mV to +100 mV, which maps the charge per chop
-* period against a common-mode walk that leaves the kicks' shape alone. The
-* bias element's midpoint carries the wiring that the drawn CCCA's extraction
-* gives pseudoa and pseudob, lumped onto the raw output, the summing node and
-* ground.
-.subckt summing_paths node raw resetd resetb vdd vss c_raw=1f c_node=1f c_static=1f
+* period against a common-mode walk that leaves the waveforms' shape alone. The
+* inner nodes carry every coupling that the drawn CCCA's extraction gives
+* biasa1 to biasa3 and biasb1 to biasb3 (build/extracted, this commit's layout),
+* with the other side's inner nodes taken to ground.
+.subckt summing_paths_a node gain raw other_sum other_gain other_raw demp demn phase0 phase1 resetd resetb vdd vss
 XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAn
 XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAp
-XR1 mid node node node sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA1
-XR2 mid raw raw raw sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA2
-Craw mid raw {c_raw}
-Cnode mid node {c_node}
-Cstatic mid vss {c_static}
-.ends summing_paths
+XE1 node e1 e1 e1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA1
+XE2 e1 node node node sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA2
+XE3 e1 e2 e2 e2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA3
+XE4 e2 e1 e1 e1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA4
+XE5 e2 e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA5
+XE6 e3 e2 e2 e2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA6
+XE7 e3 gain gain gain sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA7
+XE8 gain e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA8
+C1 e1 e2 4.1f
+C2 e1 e3 0.405f
+C3 e1 demn 0.424f
+C4 e1 demp 0.422f
+C5 e1 gain 0.423f
+C6 e1 phase0 0.422f
+C7 e1 phase1 0.42f
+C8 e1 raw 0.442f
+C9 e1 resetb 2.84f
+C10 e1 resetd 0.422f
+C11 e1 node 1.5f
+C12 e1 vdd 0.715f
+C13 e1 vss 9.48f
+C14 e2 e3 4.16f
+C15 e2 demn 0.412f
+C16 e2 demp 0.41f
+C17 e2 gain 0.656f
+C18 e2 phase0 0.412f
+C19 e2 phase1 0.41f
+C20 e2 raw 0.41f
+C21 e2 resetb 1.07f
+C22 e2 resetd 0.41f
+C23 e2 node 0.565f
+C24 e2 vdd 0.411f
+C25 e2 vss 9.3f
+C26 e3 vss 0.445f
+C27 e3 demn 0.41f
+C28 e3 demp 0.419f
+C29 e3 gain 2.07f
+C30 e3 phase0 0.421f
+C31 e3 phase1 0.419f
+C32 e3 raw 0.419f
+C33 e3 resetb 0.9f
+C34 e3 resetd 0.419f
+C35 e3 node 0.419f
+C36 e3 vdd 0.42f
+C37 e3 vss 10.2f
+.ends summing_paths_a
 
-Ecopy_sump copy_sump 0 sump 0 1
-Ecopy_sumn copy_sumn 0 sumn 0 1
-Ecopy_rawp copy_rawp 0 xccca.rawp 0 1
-Ecopy_rawn copy_rawn 0 xccca.rawn 0 1
+.subckt summing_paths_b node gain raw other_sum other_gain other_raw demp demn phase0 phase1 resetd resetb vdd vss
+XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZBn
+XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZBp
+XE1 node e1 e1 e1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB1
+XE2 e1 node node node sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB2
+XE3 e1 e2 e2 e2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB3
+XE4 e2 e1 e1 e1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB4
+XE5 e2 e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB5
+XE6 e3 e2 e2 e2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB6
+XE7 e3 gain gain gain sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB7
+XE8 gain e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB8
+C1 e3 vss 0.445f
+C2 e1 e2 4.67f
+C3 e1 e3 0.464f
+C4 e1 demn 0.423f
+C5 e1 demp 0.419f
+C6 e1 gain 1.16f
+C7 e1 other_gain 0.422f
+C8 e1 phase0 0.421f
+C9 e1 phase1 0.419f
+C10 e1 raw 0.102f
+C11 e1 other_raw 0.419f
+C12 e1 vss 0.00157f
+C13 e1 resetb 0.84f
+C14 e1 resetd 0.42f
+C15 e1 node 1.52f
+C16 e1 other_sum 0.419f
+C17 e1 vdd 0.452f
+C18 e1 vss 11.5f
+C19 e2 e3 3.19f
+C20 e2 demn 0.413f
+C21 e2 demp 0.409f
+C22 e2 gain 3.34f
+C23 e2 other_gain 0.412f
+C24 e2 phase0 0.411f
+C25 e2 phase1 0.409f
+C26 e2 other_raw 0.409f
+C27 e2 resetb 0.489f
+C28 e2 resetd 0.409f
+C29 e2 node 0.187f
+C30 e2 other_sum 0.419f
+C31 e2 vdd 0.41f
+C32 e2 vss 10.1f
+C33 e3 demn 0.41f
+C34 e3 demp 0.406f
+C35 e3 gain 5.26f
+C36 e3 other_gain 0.414f
+C37 e3 phase0 0.408f
+C38 e3 phase1 0.406f
+C39 e3 other_raw 0.406f
+C40 e3 resetb 1.08f
+C41 e3 resetd 0.407f
+C42 e3 other_sum 0.419f
+C43 e3 vdd 0.407f
+C44 e3 vss 9.31f
+.ends summing_paths_b
+
+Ecopy_sump copy_suma 0 sump 0 1
+Ecopy_sumn copy_sumb 0 sumn 0 1
+Ecopy_gainp copy_gainp 0 xccca.gainp 0 1
+Ecopy_gainn copy_gainn 0 xccca.gainn 0 1
+Ecopy_rawp copy_rawa 0 xccca.rawp 0 1
+Ecopy_rawn copy_rawb 0 xccca.rawn 0 1
+Ecopy_demp copy_demp 0 xccca.demp 0 1
+Ecopy_demn copy_demn 0 xccca.demn 0 1
+Ecopy_phase0 copy_phase0 0 xccca.phase0 0 1
+Ecopy_phase1 copy_phase1 0 xccca.phase1 0 1
 Ecopy_resetd copy_resetd 0 xccca.resetd 0 1
 Ecopy_resetb copy_resetb 0 xccca.resetb 0 1
 
-Voffset_a1 copy_sump offset_a1 0.25
-Voffset_a2 copy_sump offset_a2 0.2
-Voffset_a3 copy_sump offset_a3 0.15
-Voffset_a4 copy_sump offset_a4 0.125
-Voffset_a5 copy_sump offset_a5 0.1
-Voffset_a6 copy_sump offset_a6 0.075
-Voffset_a7 copy_sump offset_a7 0.05
-Voffset_a8 copy_sump offset_a8 0.025
-Voffset_a9 copy_sump offset_a9 0
-Voffset_a10 copy_sump offset_a10 -0.05
-Voffset_a11 copy_sump offset_a11 -0.1
-Xpaths_a1 offset_a1 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a2 offset_a2 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a3 offset_a3 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a4 offset_a4 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a5 offset_a5 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a6 offset_a6 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a7 offset_a7 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a8 offset_a8 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a9 offset_a9 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a10 offset_a10 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
-Xpaths_a11 offset_a11 copy_rawp copy_resetd copy_resetb vdd vss summing_paths c_raw=1.19f c_node=0.57f c_static=3.53f
+* Side A: index 0 keeps the kit's threshold and checks the replica against the element itself
+Voffset_a0 copy_suma offset_a0 0
+Xpaths_a0 offset_a0 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Voffset_a1 copy_suma offset_a1 0.25
+Voffset_a2 copy_suma offset_a2 0.15
+Voffset_a3 copy_suma offset_a3 0.1
+Voffset_a4 copy_suma offset_a4 0.05
+Voffset_a5 copy_suma offset_a5 0.025
+Voffset_a6 copy_suma offset_a6 0.01
+Voffset_a7 copy_suma offset_a7 0
+Voffset_a8 copy_suma offset_a8 -0.01
+Voffset_a9 copy_suma offset_a9 -0.025
+Voffset_a10 copy_suma offset_a10 -0.05
+Voffset_a11 copy_suma offset_a11 -0.1
+Xpaths_a1 offset_a1 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a2 offset_a2 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a3 offset_a3 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a4 offset_a4 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a5 offset_a5 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a6 offset_a6 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a7 offset_a7 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a8 offset_a8 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a9 offset_a9 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a10 offset_a10 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a11 offset_a11 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
 
-Voffset_b1 copy_sumn offset_b1 0.25
-Voffset_b2 copy_sumn offset_b2 0.2
-Voffset_b3 copy_sumn offset_b3 0.15
-Voffset_b4 copy_sumn offset_b4 0.125
-Voffset_b5 copy_sumn offset_b5 0.1
-Voffset_b6 copy_sumn offset_b6 0.075
-Voffset_b7 copy_sumn offset_b7 0.05
-Voffset_b8 copy_sumn offset_b8 0.025
-Voffset_b9 copy_sumn offset_b9 0
-Voffset_b10 copy_sumn offset_b10 -0.05
-Voffset_b11 copy_sumn offset_b11 -0.1
-Xpaths_b1 offset_b1 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b2 offset_b2 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b3 offset_b3 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b4 offset_b4 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b5 offset_b5 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b6 offset_b6 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b7 offset_b7 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b8 offset_b8 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b9 offset_b9 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b10 offset_b10 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
-Xpaths_b11 offset_b11 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_raw=2.06f c_node=0.62f c_static=3.21f
+* Side B: index 0 keeps the kit's threshold and checks the replica against the element itself
+Voffset_b0 copy_sumb offset_b0 0
+Xpaths_b0 offset_b0 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Voffset_b1 copy_sumb offset_b1 0.25
+Voffset_b2 copy_sumb offset_b2 0.15
+Voffset_b3 copy_sumb offset_b3 0.1
+Voffset_b4 copy_sumb offset_b4 0.05
+Voffset_b5 copy_sumb offset_b5 0.025
+Voffset_b6 copy_sumb offset_b6 0.01
+Voffset_b7 copy_sumb offset_b7 0
+Voffset_b8 copy_sumb offset_b8 -0.01
+Voffset_b9 copy_sumb offset_b9 -0.025
+Voffset_b10 copy_sumb offset_b10 -0.05
+Voffset_b11 copy_sumb offset_b11 -0.1
+Xpaths_b1 offset_b1 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b2 offset_b2 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b3 offset_b3 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b4 offset_b4 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b5 offset_b5 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b6 offset_b6 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b7 offset_b7 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b8 offset_b8 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b9 offset_b9 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b10 offset_b10 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b11 offset_b11 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
 
 * Keep gmin far below the summing-node bias conductance
 * ngspice puts gmin across every junction, and at the default 1e-12 S a 0.9 V
@@ -167,6 +269,7 @@ Xpaths_b11 offset_b11 copy_rawn copy_resetd copy_resetb vdd vss summing_paths c_
 * chop period to the next at tt, and their charge by 9 %. With trtol=1 the step
 * can be capped at 4 ns between edges.
 .option trtol=1
+
 
 .control
 set periods = 6
@@ -181,6 +284,22 @@ define direction(x) (x gt 0) - (x lt 0)
 define pdrain(vd, vs, id, ibd) direction(vd - vs)*id + ibd
 define ndrain(vd, vs, id, ibd) direction(vd - vs)*id - ibd
 define larger(x, y) (x + y + abs(x - y))/2
+
+* Shift the sped-up replicas by 0.1 V to learn the current's slope
+let base = @m.xpaths_a7.xe1.msky130_fd_pr__pfet_01v8_lvt[delvto]
+let trial = base + 0.1
+foreach dev 1 2 3 4 5 6 7 8
+  foreach side a b
+    foreach index $offsets
+      alter @m.xpaths_{$side}{$index}.xe{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto] = trial
+    end
+  end
+end
+
+* Series conductance of a four-stage element at zero bias
+* Each stage's two devices sit in parallel, and each device's gate and source
+* stay together, so each stage conducts the sum of its two devices' gds.
+define stages(g1, g2, g3, g4, g5, g6, g7, g8) 1/(1/(g1 + g2) + 1/(g3 + g4) + 1/(g5 + g6) + 1/(g7 + g8))
 
 op
 
@@ -229,27 +348,57 @@ if op_residual_mv > 1
   set failed = 1
 end
 
-* Record the bias element's conductance and capacity at the operating point
-let g_a1 = @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g_a2 = @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g_b1 = @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g_b2 = @m.xccca.xmrb2.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g_a = g_a1*g_a2/(g_a1 + g_a2)
-let g_b = g_b1*g_b2/(g_b1 + g_b2)
+* Record the bias element's conductance at the operating point
+let g_a = stages(@m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra8.msky130_fd_pr__pfet_01v8_lvt[gds])
+let g_b = stages(@m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmrb8.msky130_fd_pr__pfet_01v8_lvt[gds])
 let bias_conductance_s = (g_a + g_b)/2
 let bias_to_gmin = (g_a + g_b - abs(g_a - g_b))/2/$gmin
-let element_capacity = abs(i(vprobe7))*2*65*20.032e-9
-let element_capacity_fc = element_capacity*1e15
 echo "bias_conductance_s = $&bias_conductance_s"
 echo "bias_to_gmin = $&bias_to_gmin"
-echo "element_capacity_fc = $&element_capacity_fc"
 if bias_to_gmin < 1e3
   echo "bias element conductance within a factor 1000 of gmin"
   set failed = 1
 end
-set g_a = "$&g_a"
-set g_b = "$&g_b"
-set capacity = "$&element_capacity"
+let g_trial = stages(@m.xpaths_a7.xe1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe8.msky130_fd_pr__pfet_01v8_lvt[gds])
+
+* Speed the replicas up to settle within the run
+* The inner nodes carry about 22 fF each, and below about 20 nS the element
+* would take longer than the run to reach its periodic state. A threshold shift
+* of every device in the replicas multiplies every channel current by one factor
+* while the devices stay in weak inversion (at most about 0.15 V per stage here),
+* so the net charge per period divided by that factor is the element's own. The
+* factor is the ratio of the replica's conductance to the element's at the
+* operating point, where both sit at zero bias. The junction currents are not
+* sped up and are counted too small by the same factor; with every well junction
+* at most one stage's drop from zero bias they stay far below the channel's. The
+* speed-up also shortens the inner nodes' time constants against the chop
+* period; the shift is zero where the element is already that fast.
+let slope_per_v = ln(g_trial/g_a)/0.1
+let target_s = 2e-8
+let shift = 0
+if g_a < target_s
+  let shift = ln(target_s/g_a)/slope_per_v
+end
+let shifted = base + shift
+echo "threshold_slope_per_v = $&slope_per_v"
+echo "replica_shift_v = $&shift"
+foreach dev 1 2 3 4 5 6 7 8
+  foreach side a b
+    foreach index $offsets
+      alter @m.xpaths_{$side}{$index}.xe{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto] = shifted
+    end
+  end
+end
+op
+let g_replica = stages(@m.xpaths_a7.xe1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xpaths_a7.xe8.msky130_fd_pr__pfet_01v8_lvt[gds])
+let g_main = stages(@m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra8.msky130_fd_pr__pfet_01v8_lvt[gds])
+let speedup = g_replica/g_main
+echo "replica_speedup = $&speedup"
+if speedup < 0.999
+  echo "the threshold shift did not speed the replicas up"
+  set failed = 1
+end
+set speedup = "$&speedup"
 
 * Estimate the summing node's capacitance from the kit's values at this corner
 * C_GAIN, the DAC elements and the DAC's contact and wire estimates. The drawn
@@ -264,19 +413,22 @@ echo "c_node_pf = $&c_node_pf"
 set c_node = "$&c_node"
 
 * Save the summing nodes and every asked current
-save sump sumn xccca.rawp xccca.rawn xccca.pseudoa xccca.pseudob
-save @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[ibd]
-save @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[ibd]
+save sump sumn xccca.rawp xccca.rawn xccca.gainp xccca.gainn xccca.biasa1 xccca.biasb1
+foreach dev xmra1 xmra2 xmrb1 xmrb2
+  save @m.xccca.{$dev}.msky130_fd_pr__pfet_01v8_lvt[id] @m.xccca.{$dev}.msky130_fd_pr__pfet_01v8_lvt[ibd]
+end
 save @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[id] @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[id] @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd]
 save @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[id] @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[ibd]
 save @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xccca.xmzbp.msky130_fd_pr__pfet_01v8_hvt[ibd]
+save copy_suma copy_sumb copy_rawa copy_rawb
 foreach side a b
-  foreach index $offsets
-    save offset_{$side}{$index} xpaths_{$side}{$index}.mid
+  foreach index 0 $offsets
+    save offset_{$side}{$index} xpaths_{$side}{$index}.e1
     save @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[id] @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[ibd]
     save @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[id] @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[ibd]
-    save @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[ibd]
+    save @m.xpaths_{$side}{$index}.xe1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpaths_{$side}{$index}.xe1.msky130_fd_pr__pfet_01v8_lvt[ibd]
+    save @m.xpaths_{$side}{$index}.xe2.msky130_fd_pr__pfet_01v8_lvt[id] @m.xpaths_{$side}{$index}.xe2.msky130_fd_pr__pfet_01v8_lvt[ibd]
   end
 end
 
@@ -296,7 +448,7 @@ let n_first = floor(mean(time lt (t_end - 2*period))*length(time) + 0.5)
 * An asked value that was not saved reads as the instance's last value, a
 * single number that the formulas below would spread over the whole run.
 let missing = 0
-foreach device xccca.xmra1 xccca.xmrb1
+foreach device xccca.xmra1 xccca.xmra2 xccca.xmrb1 xccca.xmrb2
   foreach value id ibd
     let asked = @m.{$device}.msky130_fd_pr__pfet_01v8_lvt[{$value}]
     let missing = missing + (length(asked) ne length(time)) + (vecmax(abs(asked)) eq 0)
@@ -341,9 +493,22 @@ if kick_repeat_mv > 5
   set failed = 1
 end
 
+* Check that the element sees the chopped output across the gain capacitor
+* At full scale the far plate swings about 0.45 V either side of the summing node.
+let across_a = v(xccca.gainp) - sa
+let across_b = v(xccca.gainn) - sb
+let element_swing_mv = (vecmax(across_a[n_mid,n_end]) - vecmin(across_a[n_mid,n_end]))*1e3
+echo "element_swing_mv = $&element_swing_mv"
+if element_swing_mv < 600
+  echo "the gain capacitor's far plate does not carry the chopped output"
+  set failed = 1
+end
+
 * Currents into each summing node through every path that is not a capacitor
-let element_a = pdrain(v(xccca.pseudoa), sa, @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[ibd])
-let element_b = pdrain(v(xccca.pseudob), sb, @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[ibd])
+* The element meets the summing node at XMRA1's drain and XMRA2's gate, source
+* and well, so its current in is XMRA2's drain current less XMRA1's.
+let element_a = pdrain(v(xccca.biasa1), sa, @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[ibd]) - pdrain(sa, v(xccca.biasa1), @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[ibd])
+let element_b = pdrain(v(xccca.biasb1), sb, @m.xccca.xmrb2.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmrb2.msky130_fd_pr__pfet_01v8_lvt[ibd]) - pdrain(sb, v(xccca.biasb1), @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[ibd])
 let reset_n_a = -ndrain(sa, ra, @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[id], @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd])
 let reset_p_a = -pdrain(sa, ra, @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[id], @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd])
 let reset_n_b = -ndrain(sb, rb, @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[id], @m.xccca.xmzbn.msky130_fd_pr__nfet_01v8[ibd])
@@ -387,186 +552,143 @@ if abs(predicted_drift_uv) > 50
   end
 end
 
-* Compare the last two chop periods
-* The element's midpoint settles over many periods (seconds at ss_cold), so
-* its share is printed but only the switches' share must repeat.
-let switch_change_pct = larger(abs(switches_a/(charges[7] + charges[8]) - 1), abs(switches_b/(charges[10] + charges[11]) - 1))*100
-let element_change_fc = larger(abs(charges[0] - charges[6]), abs(charges[3] - charges[9]))*1e15
+* The switches' charge must repeat between the last two chop periods
+* The nfet's and the pfet's charge nearly cancel, so the change of their sum is
+* taken against the sum of their sizes.
+let switch_change_pct = larger(abs(switches_a - charges[7] - charges[8])/(abs(charges[1]) + abs(charges[2])), abs(switches_b - charges[10] - charges[11])/(abs(charges[4]) + abs(charges[5])))*100
 echo "switch_change_pct = $&switch_change_pct"
-echo "element_change_fc = $&element_change_fc"
 if switch_change_pct > 2
   echo "the switches' charge still changes between the last two chop periods"
   set failed = 1
 end
 
-* Integrate the replicas at each offset
-let offsets = vector(11)*0
-let switches_sweep_a = vector(11)*0
-let switches_sweep_b = vector(11)*0
-let element_sweep_a = vector(11)*0
-let element_sweep_b = vector(11)*0
-let raw_a = ra
-let raw_b = rb
-let sum_a = sa
-let sum_b = sb
+* Currents into each replica's node, from the same formulas
+define switch_in(node, raw, n_id, n_ibd, p_id, p_ibd) -ndrain(node, raw, n_id, n_ibd) - pdrain(node, raw, p_id, p_ibd)
+define element_in(node, e1, id1, ibd1, id2, ibd2) pdrain(e1, node, id2, ibd2) - pdrain(node, e1, id1, ibd1)
+
+* Check the replicas that keep the kit's threshold against the paths themselves
+* Both start from the same operating point and see the same waveforms, so the
+* element's charge must agree even where it has not settled. The element's error
+* is taken against the larger side's charge, because one side's charge can sit
+* near zero while the element settles.
+let replica_switch = vector(2)*0
+let replica_element = vector(2)*0
+let k = 0
 foreach side a b
-  let k = 0
-  foreach index $offsets
-    let node = v(offset_{$side}{$index})
-    let raw = raw_{$side}
-    foreach value id ibd
-      let missing = missing + (length(@m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[{$value}]) ne length(time))
-      let missing = missing + (length(@m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[{$value}]) ne length(time))
-      let missing = missing + (length(@m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[{$value}]) ne length(time))
-    end
-    let paths = -ndrain(node, raw, @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[id], @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[ibd])
-    let paths = paths - pdrain(node, raw, @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[id], @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[ibd])
-    let running = integ(paths)
-    let switches_sweep_{$side}[k] = running[n_end] - running[n_mid]
-    let paths = pdrain(v(xpaths_{$side}{$index}.mid), node, @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}{$index}.xr1.msky130_fd_pr__pfet_01v8_lvt[ibd])
-    let running = integ(paths)
-    let element_sweep_{$side}[k] = running[n_end] - running[n_mid]
-    let offsets[k] = node[0] - sum_{$side}[0]
-    let k = k + 1
-  end
+  let node = v(offset_{$side}0)
+  let raw = v(copy_raw{$side})
+  let running = integ(switch_in(node, raw, @m.xpaths_{$side}0.xzn.msky130_fd_pr__nfet_01v8[id], @m.xpaths_{$side}0.xzn.msky130_fd_pr__nfet_01v8[ibd], @m.xpaths_{$side}0.xzp.msky130_fd_pr__pfet_01v8_hvt[id], @m.xpaths_{$side}0.xzp.msky130_fd_pr__pfet_01v8_hvt[ibd]))
+  let replica_switch[k] = running[n_end] - running[n_mid]
+  let running = integ(element_in(node, v(xpaths_{$side}0.e1), @m.xpaths_{$side}0.xe1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}0.xe1.msky130_fd_pr__pfet_01v8_lvt[ibd], @m.xpaths_{$side}0.xe2.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}0.xe2.msky130_fd_pr__pfet_01v8_lvt[ibd]))
+  let replica_element[k] = running[n_end] - running[n_mid]
+  let k = k + 1
 end
-
-echo "missing_currents = $&missing"
-if missing > 0
-  echo "an asked current is missing or zero throughout the run"
-  set failed = 1
-end
-
-* Check the replicas at zero offset against the paths themselves
-* The switches' replicas see exactly the real terminal voltages. The element's
-* replica has the midpoint's wiring only lumped, so its sweep is moved to meet
-* the element itself at zero offset.
-let replica_error_pct = larger(abs(switches_sweep_a[8]/switches_a - 1), abs(switches_sweep_b[8]/switches_b - 1))*100
-let element_replica_error_pct = larger(abs(element_sweep_a[8]/charges[0] - 1), abs(element_sweep_b[8]/charges[3] - 1))*100
+let replica_error_pct = larger(abs(replica_switch[0]/switches_a - 1), abs(replica_switch[1]/switches_b - 1))*100
+let element_replica_error_pct = larger(abs(replica_element[0] - charges[0]), abs(replica_element[1] - charges[3]))/larger(abs(charges[0]), abs(charges[3]))*100
+let main_fc = charges[0]*1e15
+let replica_fc = replica_element[0]*1e15
+echo "element charge into sump in the last period: $&main_fc fC, its replica $&replica_fc fC"
+let main_fc = charges[3]*1e15
+let replica_fc = replica_element[1]*1e15
+echo "element charge into sumn in the last period: $&main_fc fC, its replica $&replica_fc fC"
 echo "replica_error_pct = $&replica_error_pct"
 echo "element_replica_error_pct = $&element_replica_error_pct"
 if replica_error_pct > 1
   echo "the replicas do not reproduce the reset switches"
   set failed = 1
 end
+if element_replica_error_pct > 10
+  echo "the replicas do not reproduce the bias element"
+  set failed = 1
+end
+
+* Integrate the sped-up replicas at each offset
+* The element's charge is divided by the speed-up, and its change between the
+* last two periods is kept to show how far the replicas are from settled.
+let offsets = vector(11)*0
+let sweep_a = vector(11)*0
+let sweep_b = vector(11)*0
+let change_a = vector(11)*0
+let change_b = vector(11)*0
+let speedup = $speedup
+foreach side a b
+  let sum = v(copy_sum{$side})
+  let raw = v(copy_raw{$side})
+  let k = 0
+  foreach index $offsets
+    let node = v(offset_{$side}{$index})
+    let running = integ(switch_in(node, raw, @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[id], @m.xpaths_{$side}{$index}.xzn.msky130_fd_pr__nfet_01v8[ibd], @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[id], @m.xpaths_{$side}{$index}.xzp.msky130_fd_pr__pfet_01v8_hvt[ibd]))
+    let switch_charge = running[n_end] - running[n_mid]
+    let running = integ(element_in(node, v(xpaths_{$side}{$index}.e1), @m.xpaths_{$side}{$index}.xe1.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}{$index}.xe1.msky130_fd_pr__pfet_01v8_lvt[ibd], @m.xpaths_{$side}{$index}.xe2.msky130_fd_pr__pfet_01v8_lvt[id], @m.xpaths_{$side}{$index}.xe2.msky130_fd_pr__pfet_01v8_lvt[ibd]))
+    let element_last = running[n_end] - running[n_mid]
+    let element_before = running[n_mid] - running[n_first]
+    let sweep_{$side}[k] = switch_charge + element_last/speedup
+    let change_{$side}[k] = (element_last - element_before)/speedup
+    let offsets[k] = node[0] - sum[0]
+    let k = k + 1
+  end
+end
+let sweep_cm = (sweep_a + sweep_b)/2
+let change_cm = (change_a + change_b)/2
 let k = 0
 while k < 11
   let offset_mv = offsets[k]*1e3
-  let switches_fc = (switches_sweep_a[k] + switches_sweep_b[k])/2*1e15
-  let element_fc = (element_sweep_a[k] + element_sweep_b[k])/2*1e15
-  echo "offset $&offset_mv mV: switches $&switches_fc fC, element $&element_fc fC per node and chop period"
+  let a_fc = sweep_a[k]*1e15
+  let b_fc = sweep_b[k]*1e15
+  let change_fc = change_cm[k]*1e15
+  echo "offset $&offset_mv mV: $&a_fc fC into sump, $&b_fc fC into sumn per chop period, element change $&change_fc fC"
   let k = k + 1
 end
 
-* Bound the steady charge per chop period
-* Where the element's charge repeats, its midpoint has settled and its share is
-* taken as measured. Elsewhere it adds at most its capacity either way, and the
-* worse end is the switches' charge grown by the capacity.
-let capacity = $capacity
-let element_settled = 0
-if element_change_fc < 0.05*larger(abs(charges[0]), abs(charges[3]))*1e15
-  let element_settled = 1
-end
-echo "element_settled = $&element_settled"
-if element_settled
-  if element_replica_error_pct > 25
-    echo "the replicas do not reproduce the settled bias element"
-    set failed = 1
-  end
-end
-let steady = vector(3)*0
-let steady[0] = switches_a + capacity*direction(switches_a)
-let steady[1] = switches_b + capacity*direction(switches_b)
-if element_settled
-  let steady[0] = switches_a + charges[0]
-  let steady[1] = switches_b + charges[3]
-end
-let steady[2] = (steady[0] + steady[1])/2
-let steady_a_fc = steady[0]*1e15
-let steady_b_fc = steady[1]*1e15
-let steady_cm_fc = steady[2]*1e15
-echo "steady_a_fc = $&steady_a_fc"
-echo "steady_b_fc = $&steady_b_fc"
-echo "steady_cm_fc = $&steady_cm_fc"
-
-* Turn the charge into a walk
-* With the bias element's small-signal conductance alone each node settles
-* where the element returns the charge, Q/(G T). The replicas give the offset
-* where the net charge per period crosses zero, which counts the switches'
-* exponential growth with the walk and, once settled, the element's own.
-let g_a = $g_a
-let g_b = $g_b
-let walk_a_mv = steady[0]/(g_a*period)*1e3
-let walk_b_mv = steady[1]/(g_b*period)*1e3
-let cm_walk_bound_mv = steady[2]/((g_a + g_b)/2*period)*1e3
-let cm_drift_frame_uv = steady[2]/2/c_node*1e6
-let sweep_a = switches_sweep_a + element_settled*(element_sweep_a - element_sweep_a[8] + charges[0])
-let sweep_b = switches_sweep_b + element_settled*(element_sweep_b - element_sweep_b[8] + charges[3])
-let sweep_cm = (sweep_a + sweep_b)/2
-let signs = (vector(2)*2 - 1)*(1 - element_settled)
-let settled = vector(6)*0 + 1000
+* Find where each net charge per period crosses zero
+* The charge falls as the node rises, so the crossing is where it turns from
+* positive to negative. The change between the last two periods, over the local
+* slope, says how far the crossing may still move.
+let settled = vector(3)*0 + 1000
+let unsettled = vector(3)*0 + 1000
 let j = 0
 foreach sweep sweep_a sweep_b sweep_cm
-  let m = 0
-  while m < 2
-    let q = {$sweep} + signs[m]*capacity
-    let k = 0
-    while k < 10
-      if q[k] > 0
-        if q[k + 1] <= 0
-          if settled[j] = 1000
-            let settled[j] = offsets[k] + (offsets[k + 1] - offsets[k])*q[k]/(q[k] - q[k + 1])
-          end
+  let q = {$sweep}
+  let dq = change_cm
+  let k = 0
+  while k < 10
+    if q[k] > 0
+      if q[k + 1] <= 0
+        if settled[j] = 1000
+          let settled[j] = offsets[k] + (offsets[k + 1] - offsets[k])*q[k]/(q[k] - q[k + 1])
+          let slope = (q[k] - q[k + 1])/(offsets[k + 1] - offsets[k])
+          let unsettled[j] = larger(abs(dq[k]), abs(dq[k + 1]))/slope
         end
       end
-      let k = k + 1
     end
-    let j = j + 1
-    let m = m + 1
-  end
-end
-let k = 0
-foreach node sump sumn common
-  let low_mv = settled[k]*1e3
-  let high_mv = settled[k + 1]*1e3
-  echo "$node settles between $&low_mv and $&high_mv mV"
-  let k = k + 2
-end
-let worst = vector(3)*0
-let j = 0
-while j < 3
-  let low = settled[2*j]
-  let high = settled[2*j + 1]
-  let worst[j] = low
-  if abs(high) > abs(low)
-    let worst[j] = high
-  end
-  if larger(low, high) = 1000
-    let worst[j] = 1000
+    let k = k + 1
   end
   let j = j + 1
 end
-let walk_settled_a_mv = worst[0]*1e3
-let walk_settled_b_mv = worst[1]*1e3
-let cm_walk_settled_mv = worst[2]*1e3
-if worst[2] = 1000
+let walk_settled_a_mv = settled[0]*1e3
+let walk_settled_b_mv = settled[1]*1e3
+let cm_walk_settled_mv = settled[2]*1e3
+let replica_settle_mv = unsettled[2]*1e3
+echo "replica_settle_mv = $&replica_settle_mv"
+if settled[2] = 1000
   echo "the net charge does not cross zero between -250 mV and +100 mV"
+  set failed = 1
+end
+if replica_settle_mv > 1
+  echo "the replicas have not settled: the crossing may still move by more than 1 mV"
+  set failed = 1
+end
+echo "missing_currents = $&missing"
+if missing > 0
+  echo "an asked current is missing or zero throughout the run"
   set failed = 1
 end
 if $failed
   echo "check failed: the walk figures are printed as 1000"
-  let walk_a_mv = 1000
-  let walk_b_mv = 1000
-  let cm_walk_bound_mv = 1000
-  let cm_drift_frame_uv = 1000
   let walk_settled_a_mv = 1000
   let walk_settled_b_mv = 1000
   let cm_walk_settled_mv = 1000
 end
-echo "walk_a_mv = $&walk_a_mv"
-echo "walk_b_mv = $&walk_b_mv"
-echo "cm_walk_bound_mv = $&cm_walk_bound_mv"
-echo "cm_drift_frame_uv = $&cm_drift_frame_uv"
 echo "walk_settled_a_mv = $&walk_settled_a_mv"
 echo "walk_settled_b_mv = $&walk_settled_b_mv"
 echo "cm_walk_settled_mv = $&cm_walk_settled_mv"

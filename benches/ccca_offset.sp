@@ -83,11 +83,12 @@ echo "source_headroom_mv = $&fold_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * Compare the bias element with the summing node's junction leakage
-* The two devices sit near zero bias, so their series conductance sets the DC
-* return. The reset switches put one n+ and one p+ drain on each summing node.
-let g_inner = @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g_outer = @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds]
-let bias_g = g_inner*g_outer/(g_inner + g_outer)
+* The element's four stages sit near zero bias, so their series conductance
+* sets the DC return; in each stage the two devices conduct in parallel, each
+* with its gate and source together. The reset switches put one n+ and one p+
+* drain on each summing node.
+define stages(g1, g2, g3, g4, g5, g6, g7, g8) 1/(1/(g1 + g2) + 1/(g3 + g4) + 1/(g5 + g6) + 1/(g7 + g8))
+let bias_g = stages(@m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra8.msky130_fd_pr__pfet_01v8_lvt[gds])
 let leak_n = @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd]
 let leak_p = @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd]
 let leak = abs(leak_n) + abs(leak_p)

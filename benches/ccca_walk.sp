@@ -50,7 +50,7 @@ Xfilter outp outn bridge_p bridge_n lfp lfn filter_reset ib1 ib2 vcm vdd vss gos
 .control
 * Speed up the summing-node bias by a threshold shift
 * The bias element's time constant is near a second, so 20 frames would show no
-* walk. Shifting the four bias devices by 0.8 V raises their conductance about
+* walk. Shifting the sixteen bias devices by 0.8 V raises their conductance about
 * ten thousand times (to about 0.5 uS at ss_hot) and puts the time constant near
 * ten frames. The faster return also understates a walk that forward-biased
 * junctions set, by about the thermal voltage times the log of that factor
@@ -58,17 +58,21 @@ Xfilter outp outn bridge_p bridge_n lfp lfn filter_reset ib1 ib2 vcm vdd vss gos
 let shift = 0.8
 let base = @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[delvto]
 let shifted = base + shift
-alter @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[delvto] = shifted
-alter @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[delvto] = shifted
-alter @m.xccca.xmrb1.msky130_fd_pr__pfet_01v8_lvt[delvto] = shifted
-alter @m.xccca.xmrb2.msky130_fd_pr__pfet_01v8_lvt[delvto] = shifted
+foreach side a b
+  foreach dev 1 2 3 4 5 6 7 8
+    alter @m.xccca.xmr{$side}{$dev}.msky130_fd_pr__pfet_01v8_lvt[delvto] = shifted
+  end
+end
+
+* Series conductance of the four-stage element at zero bias
+* Each stage's two devices sit in parallel, and each device's gate and source
+* stay together, so each stage conducts the sum of its two devices' gds.
+define stages(g1, g2, g3, g4, g5, g6, g7, g8) 1/(1/(g1 + g2) + 1/(g3 + g4) + 1/(g5 + g6) + 1/(g7 + g8))
 
 * Record the tail's saturation voltage at the operating point
 op
 let tail_vdsat = @m.xccca.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let g_inner = @m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds]
-let g_outer = @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds]
-let bias_g = g_inner*g_outer/(g_inner + g_outer)
+let bias_g = stages(@m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra8.msky130_fd_pr__pfet_01v8_lvt[gds])
 let sum_cm_op = (v(sump) + v(sumn))/2
 echo "tail_vdsat = $&tail_vdsat"
 echo "bias_conductance_s = $&bias_g"

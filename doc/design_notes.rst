@@ -215,6 +215,62 @@ Summing-node walk measured per chop period
    -250 and +100 mV: the bench prints 1000 there. The row ``ccca_walk_settled``
    stands on the pending list with one attempt recorded.
 
+   Cause, found next: a record of the summing node, the raw output and the gain
+   capacitor's far plate in ``ccca_charge`` at tt (scratch run on commit ec2bf95)
+   shows that the element sees the chopped output as well as the kicks. With full
+   scale held the summing node sits at 0.88 V while the raw output alternates
+   between 1.33 and 0.43 V from frame to frame, so the element carries about
+   0.45 V either way at the chop rate. Its midpoint is pulled down hard through
+   whichever device has its drain more than a threshold above its gate, and pulled
+   up only by the devices' zero-bias leakage, so it follows the lower terminal and
+   passes charge from the upper terminal to the lower one in every half period.
+   That charge saturates a few thermal voltages from zero, so a common-mode offset
+   barely changes it, and the walk stops only where one half period leaves
+   saturation. An element-only scratch study replayed those waveforms at ff,
+   85 C for 20 chop periods: the pair between summing node and raw output passed
+   -1.06 fC per period at zero offset and only 0.6 fC less over -300 to +200 mV, and
+   the same pair across the gain capacitor, where the kicks do not reach it, passed
+   -1.07 fC. A pair with the gates on the midpoint in parallel cancelled the pumping
+   to a crossing at -16 mV with 1.2 fC/V of slope, which the matching of the two
+   pumps' zero-bias currents would move by tens of millivolts. Four stages of
+   anti-parallel diode-connected pfets crossed at -1 mV with 86 fC/V, six stages at
+   -0.5 mV.
+
+   The kick itself stays. The gain capacitor (4.8 pF) must take about 4.3 pC at each
+   chop edge with full scale held, which the 1.5 pF reservoirs cannot give, so its
+   far plate follows the summing node up while the plates flip (1.33 to 2.40 V at
+   tt) and the OTA delivers the charge over about 40 ns. In that run the plates
+   flipped 2.45 to 2.56 ns after the frame edge and the choppers 2.65 to 2.95 ns, so
+   closer alignment would not remove that charge.
+
+   Fix, second attempt: each summing node returns to its own gain capacitor's far
+   plate, which sits at the raw output at DC through the two choppers, through four
+   stages of anti-parallel diode-connected lvt pfets (W 0.42 um, L 2 um), each
+   device in a well on its own gate terminal. Across the gain capacitor the element
+   sees a monotone step from -0.45 to +0.45 V with at most 20 mV of overshoot (tt),
+   each stage is odd and has no floating node of its own, and an offset returns
+   charge growing as exp(x/(4 n UT)). Its zero-bias conductance is the old pair's
+   (1.7e-11 S at tt, 6.1e-15 S at ss_cold, 6.5e-9 S at ff_hot). At full scale it
+   passes about 7.3 fC per half period at ff_hot in the element study, 0.17 % of the
+   signal charge, and its shot noise, through four stages and C_GAIN at 384 kHz,
+   adds an estimated 3.6 nV/rtHz referred to the DAC there, 17.6 to about 17.9
+   nV/rtHz in quadrature; ``ccca_noise`` does not see it, because its operating
+   point leaves the element at zero bias.
+
+   ``ccca_charge`` now follows the element with replicas that carry every coupling
+   the extraction gives its inner nodes, sped up by a threshold shift of their
+   devices to settle within the run (630 times at tt, 1.0e6 at ss_cold, 315 at
+   ss_hot, 3.2 at ff_hot, from the conductance at the operating point) and scaled
+   back by that factor. A replica at the kit's threshold matches the element's own
+   charge in the last period within 1.7 % of the larger side's at every corner. In
+   the element study at ff, 85 C, a twentyfold speed-up moved the crossing from
+   -1.1 to -0.05 mV. On this commit the settled walk reads -2.68 mV (tt), -2.88 mV
+   (ss_cold), -4.19 mV (ss_hot) and -1.89 mV (ff_hot), against 10 mV, and the row
+   is met. Not run under the kit's mismatch, because each replica would draw its
+   own: in the element study one first-stage device shifted by 6 mV (about one
+   sigma) moved the crossing by 1.7 mV at ff, 85 C, about 5 mV for all eight
+   devices by a root-sum-square estimate.
+
 Cascodes out of saturation at code 1.125
    With the new currents the cascode bias diodes ran at 2.5 to 3 times the cascodes'
    current density, so the nmos cascode had -20 mV at ss_cold and the pmos cascode

@@ -143,15 +143,18 @@ of the whole channel.
        rectify the chop-edge kicks, so the summing-node common mode walks over
        many frames of a loud code until the pair's tail leaves saturation.
      - serious
-     - Each pseudo-resistor device sits in a well tied to its own outer terminal,
-       so a kick of either sign reverse-biases every well junction. The register
-       clock delay aligns the element and chopper edges within 0.2 ns at tt, which
-       shrinks the kick at its source.
+     - The element now spans the gain capacitor, whose far plate sits at the raw
+       output at DC, so the kicks do not reach it, and it is four stages of
+       anti-parallel diode-connected pfets, odd in each stage, so the chopped
+       output across it passes no net charge and an offset is returned. The kick
+       itself is the gain capacitor's charge at each chop edge and stays (about
+       1.2 V at tt); edge alignment would not remove it.
      - ``ccca_walk`` at ss_hot (20 frames of held full scale, walk accelerated),
-       ``frame_timing`` at every corner, and ``ccca_charge`` at every corner, which
-       found the reset pfet rectifying the kicks above VDD; the reset switches are
-       now hvt and standard-threshold devices, and the row ``ccca_walk_settled`` is
-       pending
+       ``frame_timing`` at every corner, and ``ccca_charge`` at every corner (row
+       ``ccca_walk_settled``: -2.68, -2.88, -4.19, -1.89 mV at tt, ss_cold, ss_hot,
+       ff_hot). The same bench first found the reset pfet rectifying the kicks
+       above VDD, then the old back-to-back pair pumping charge from the chopped
+       output (192 mV at ff_hot).
    * - ``ccca_dc_feedback`` could not fail, because ngspice's gmin of 1e-12 S
        bounded the raw offset whatever the pseudo-resistor did, and the deck never
        checked that its operating point converged.
@@ -234,10 +237,11 @@ capacitance.
        ground; the lvt reset pfet conducted above VDD and walked the summing
        nodes 170 mV down under held full scale.
      - serious
-     - The reset pfets are hvt and the reset nfets standard threshold. The bias
-       element still rectifies the kicks at ff_hot (192 mV settled walk); not
-       fixed.
-     - ``ccca_charge`` at every corner, row ``ccca_walk_settled`` pending
+     - The reset pfets are hvt and the reset nfets standard threshold. The old
+       bias element then still walked 192 mV at ff_hot, from the chopped output
+       across it; the four-stage element across the gain capacitor replaced it.
+     - ``ccca_charge`` at every corner, row ``ccca_walk_settled`` met (worst
+       -4.19 mV at ss_hot)
    * - At ss_cold the bias element's 6e-15 S is below what the operating point
        resolves, so the summing-node check of ``ccca_offset`` trips in 13 of 30
        mismatch samples.

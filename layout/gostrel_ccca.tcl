@@ -306,10 +306,15 @@ mosdev XMFG n $cm_split_w $cm_split_l 0 {vcmfb ibias vss vss}
 mosdev XMFF n $cm_sink_w $cm_sink_l 0 {vcmfb vcmfb vss vss}
 
 # Summing-node bias
-mosdev XMRA1 pl $pseudo_w $pseudo_l 0 {pseudoa sump sump sump}
-mosdev XMRA2 pl $pseudo_w $pseudo_l 0 {pseudoa rawp rawp rawp}
-mosdev XMRB1 pl $pseudo_w $pseudo_l 0 {pseudob sumn sumn sumn}
-mosdev XMRB2 pl $pseudo_w $pseudo_l 0 {pseudob rawn rawn rawn}
+foreach side {A B} sum {sump sumn} gain {gainp gainn} inner {biasa biasb} {
+    set nodes [list $sum ${inner}1 ${inner}2 ${inner}3 $gain]
+    foreach stage {1 2 3 4} {
+        set left [lindex $nodes [expr {$stage - 1}]]
+        set right [lindex $nodes $stage]
+        mosdev XMR$side[expr {2 * $stage - 1}] pl $pseudo_w $pseudo_l 0 [list $left $right $right $right]
+        mosdev XMR$side[expr {2 * $stage}] pl $pseudo_w $pseudo_l 0 [list $right $left $left $left]
+    }
+}
 
 # Reset
 mosdev XMZAn n $reset_n_w $reset_n_l 0 {sump resetd rawp vss}
@@ -370,7 +375,7 @@ set bands {
      {XMB4 XMB5 XMFA XMFB XMFT XMFG XMFF}}
     {{XMSA XMSB | XMPA XMPB XMB2 XMB3 XMB7 XMB8 XMFC XMFD XMFE}
      {XMOAn XMOAp XMOCn XMOCp XMHAn XMHAp XMHBp XMHBn XMODp XMODn XMOBp XMOBn}}
-    {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn}
+    {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRA3 XMRA4 XMRA5 XMRA6 XMRA7 XMRA8 XMRB8 XMRB7 XMRB6 XMRB5 XMRB4 XMRB3 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn}
      {XMZI1n XMZI1p XMZI2n XMZI2p XMHI1n XMHI1p XMHI2n XMHI2p XMDTn XMDTp XMD1n XMD1p XMD2n XMD2p XMD3n XMD3p XRSA XRSB}}
 }
 

@@ -52,14 +52,32 @@ XMFG vcmfb ibias vss vss sky130_fd_pr__nfet_01v8 W=11.5 L=1 ad=3.335 as=3.335 pd
 XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=12.8 L=2 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ carries what the split leaves, so the sinks see three times its gain
 
 * Summing node bias
-* Return each summing node to the raw output of its own side, so the OTA offset
-* is held at DC. Each device sits in a well on its own outer terminal and the two
-* drains meet at the midpoint, so a chop-edge kick of either sign reverse-biases
-* every well junction, and only the midpoint's few femtofarads can conduct forward.
-XMRA1 pseudoa sump sump sump sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
-XMRA2 pseudoa rawp rawp rawp sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
-XMRB1 pseudob sumn sumn sumn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
-XMRB2 pseudob rawn rawn rawn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ tens of gigaohms at small voltage
+* Return each summing node to its own gain capacitor's far plate, which sits at
+* the raw output of its side at DC through the choppers, so the OTA offset is held
+* at DC. Across the gain capacitor the element sees the chopped output as a clean
+* square wave of about +-0.45 V at full scale, without the chop-edge kicks that the
+* summing node takes alone. Four stages of anti-parallel diode-connected pfets make
+* the element odd and memoryless in each stage: a square wave passes no net charge,
+* and a common-mode offset x returns charge growing as exp(x/(4 n UT)), where the
+* back-to-back pair it replaces saturated beyond a few UT and let its floating
+* midpoint pump charge from the square wave. Each device sits in a well on its own
+* gate terminal, so the two devices of a stage mirror each other.
+XMRA1 sump biasa1 biasa1 biasa1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 1, tens of gigaohms near zero bias, about 0.11 V of the square wave
+XMRA2 biasa1 sump sump sump sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XMRA1
+XMRA3 biasa1 biasa2 biasa2 biasa2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 2, four stages keep the full-scale current near 0.2 % of the signal charge at ff, 85 C
+XMRA4 biasa2 biasa1 biasa1 biasa1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XMRA3
+XMRA5 biasa2 biasa3 biasa3 biasa3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 3, as stage 1
+XMRA6 biasa3 biasa2 biasa2 biasa2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XMRA5
+XMRA7 biasa3 gainp gainp gainp sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 4, as stage 1
+XMRA8 gainp biasa3 biasa3 biasa3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XMRA7
+XMRB1 sumn biasb1 biasb1 biasb1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA1
+XMRB2 biasb1 sumn sumn sumn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA2
+XMRB3 biasb1 biasb2 biasb2 biasb2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA3
+XMRB4 biasb2 biasb1 biasb1 biasb1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA4
+XMRB5 biasb2 biasb3 biasb3 biasb3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA5
+XMRB6 biasb3 biasb2 biasb2 biasb2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA6
+XMRB7 biasb3 gainn gainn gainn sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA7
+XMRB8 gainn biasb3 biasb3 biasb3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA8
 
 * Reset switches
 XMZAn sump resetd rawp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ standard threshold, so a chop-edge kick below ground barely opens it
