@@ -84,8 +84,10 @@ Xprobe6 probe_d6 probe_low probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 a
 * by a fixed DC offset from -250 mV to +100 mV, which maps the charge per chop
 * period against a common-mode walk that leaves the waveforms' shape alone. The
 * inner nodes carry every coupling that the drawn CCCA's extraction gives
-* biasa1 to biasa3 and biasb1 to biasb3 (build/extracted, this commit's layout),
-* with the other side's inner nodes taken to ground.
+* biasa1 to biasa3 and biasb1 to biasb3, with the other side's inner nodes taken
+* to ground. The two subcircuits are generated: scripts/replica_caps.py writes
+* them from build/extracted/gostrel_ccca_named.spice, to be pasted here again
+* whenever the layout changes.
 .subckt summing_paths_a node gain raw other_sum other_gain other_raw demp demn phase0 phase1 resetd resetb vdd vss
 XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAn
 XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAp

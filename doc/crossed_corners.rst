@@ -72,7 +72,8 @@ adds the crossings as corners to the project's configuration, and calls
 each figure against its limit, writes the table below to
 build/crossed_corners/table.rst, and exits with 1 when a figure misses its row or a
 run gives no value. ``tclsh scripts/crossed_corners.tcl --report`` tabulates the
-last runs again without simulating. The sweep took 31.9 CPU-minutes on commit a2d4b7e.
+last runs again without simulating. The sweep took 31.9 CPU-minutes on commit a2d4b7e;
+the run on 6b0523d shared the machine with a CI run and its time is not given.
 
 A limit marked budget is a design target from the architecture, not a row of the
 sign-off, and a miss there does not fail the script.
@@ -80,10 +81,10 @@ sign-off, and a miss there does not fail the script.
 Results
 -------
 
-The figures below are from commit a2d4b7e, whose netlists are those of the local CI
-run on 2472f04, made with ``make crossed-corners``: the blocks' schematics, with the
-CCCA as its schematic devices plus the capacitance that Magic extracts from its drawn
-layout.
+The figures below are from commit 6b0523d, whose netlists are those of the local CI
+run on the same commit, made with ``make crossed-corners``: the blocks' schematics,
+with the CCCA as its schematic devices plus the capacitance that Magic extracts from
+its drawn layout.
 
 .. list-table::
    :header-rows: 1
@@ -241,21 +242,21 @@ layout.
    * - ccca_settle
      - settle_ns
      - <= 250 (ccca_settling)
-     - 28.01
-     - 50.81
-     - 23.31
-     - 31.51
-     - 40.11
-     - 34.31
      - 28.11
+     - 50.91
+     - 23.11
+     - 31.31
+     - 39.61
+     - 34.31
+     - 28.21
    * - ccca_noise
      - noise_nv
      - <= 20 (ccca_noise)
-     - 12.3
-     - 11.68
-     - 17.78
-     - 17.88
-     - 16.77
+     - 12.4
+     - 11.75
+     - 18.14
+     - 17.95
+     - 17
      - -
      - -
    * - ccca_loop
@@ -264,7 +265,7 @@ layout.
      - 79.04
      - 77.29
      - 77.37
-     - 73.45
+     - 73.44
      - 79.84
      - -
      - -
@@ -274,17 +275,17 @@ layout.
      - 65.53
      - 64.37
      - 67.72
-     - 69.47
-     - 67.82
+     - 69.48
+     - 67.83
      - -
      - -
    * - ccca_offset
      - raw_offset_mv
      - -50 to 50 (ccca_dc_feedback)
-     - 4.949
-     - 5.373
-     - 4.888
-     - 4.922
+     - 4.95
+     - 1000 MISS
+     - 4.889
+     - 4.924
      - 4.899
      - -
      - -
@@ -292,20 +293,20 @@ layout.
      - stage_margin_mv
      - >= 0 (ccca_swing_margin)
      - 44.19
-     - 50.84
-     - 14.92
+     - 50.85
+     - 14.67
      - 30.92
-     - 28.98
+     - 28.99
      - -
      - -
    * - frame_timing
      - lead_min_ns
      - >= 1 (frame_timing_lead_min)
-     - 0.9606 MISS
+     - 0.9604 MISS
      - 1.366
-     - 1.547
-     - 2.384
-     - 1.215
+     - 1.548
+     - 2.383
+     - 1.214
      - 1.938
      - 1.569
    * - frame_timing
@@ -313,28 +314,35 @@ layout.
      - <= 3 (frame_timing_lead_max)
      - 1.172
      - 1.624
-     - 1.862
+     - 1.863
      - 2.765
      - 1.466
      - 2.248
-     - 1.885
+     - 1.886
 
 What failed
 -----------
 
-Every row holds at every crossing except one:
+Every row holds at every crossing except two:
 
 * ``frame_timing``: the earliest element edge trails the hold opening by 0.96 ns at
   ff_cold_1v98, against the row's 1 ns; the earlier run, on the CCCA schematic with
   estimated wire loads, read 1.04 ns. Every edge at every crossing and corner lies
   between 0.96 and 2.80 ns (ss_hot), so a later register clock would trade this
   case against the 3 ns bound. It stands on the pending list.
+* ``ccca_offset`` at ss_cold_1v98: the summing nodes sit 3.83 mV from the raw outputs
+  against the bench's 1 mV check, so the bench prints 1000 for the raw offset
+  (``ccca_dc_feedback``). With the two-device bias element, on a2d4b7e, the same
+  crossing read 0.40 mV. At -20 C the four-stage element conducts about 6e-15 S and
+  its three inner nodes a side are held by about 2e-14 S each; the operating point
+  leaves their currents of about 1e-17 A unbalanced at ngspice's default tolerances,
+  and at tight ones (reltol 1e-9, abstol 1e-24) gmin stepping and the transient
+  operating point fail outright. The same limit trips 20 of 30 ss_cold mismatch
+  samples (see the design notes). It stands on the pending list.
 
-Two cases that failed on the first run, on the CCCA schematic of commit 1bd9c71, now
-hold. The output stage keeps every cascode, source and sink saturated at code 1.125
-(least margin 14.9 mV at ff_hot_1v62 and 30.9 mV at ss_hot_low_rc; -38.9 and
--35.2 mV before), and ``ccca_offset`` at ss_cold_1v98 finds its summing nodes within
-0.40 mV of the raw outputs (1.34 mV before, against the bench's 1 mV bound).
+On the first run, on the CCCA schematic of commit 1bd9c71, the output stage lost
+saturation at code 1.125 (-38.9 mV at ff_hot_1v62, -35.2 mV at ss_hot_low_rc); it now
+keeps 14.7 and 30.9 mV.
 
 Design budgets, which are not rows, missed at three crossings: the filter amplifier's
 gain is 69.0 dB at ff_hot_1v62 (budget 70 dB), its unity-gain frequency 29.5 MHz at

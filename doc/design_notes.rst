@@ -177,6 +177,32 @@ Summing-node check at the limit of the operating point
    same deck. The check stays as it is, the misses stand on the pending list, and the
    nominal ss_cold run in CI reads 0.84 mV.
 
+   With the four-stage element (commit 6b0523d) 20 of 30 samples trip, up to
+   6.79 mV, and the nominal ss_cold run reads 0.95 mV, of which the reset switches'
+   junction leakage over the element's conductance accounts for 0.85 mV. The worst
+   sample's operating point is not a solution: an inner node of the element sits
+   0.34 V below both its ends while the first device drives 1e-11 A into it.
+   Tighter tolerances (reltol 1e-9, abstol 1e-24) with KLU moved it to 4.5 mV, and
+   with ammeters in the element the same tolerances made gmin stepping, source
+   stepping and the transient operating point fail; more gmin or source steps and
+   nodesets at VCM on the inner nodes did not help. The three inner nodes a side,
+   each held by about 2e-14 S at ss_cold, carry currents near 1e-17 A, far below
+   ngspice's default abstol of 1e-12 A, and leave the solver more states to miss
+   than the old midpoint did. ``make crossed-corners`` meets the same limit at ss,
+   -20 C, 1.98 V (3.83 mV, 0.40 mV with the old element), and at the tight
+   tolerances its operating point fails outright.
+
+Gain at ss_cold after the element change
+   The local CI run on commit 6b0523d reads the gain at +0.5 FS as -0.72 % at
+   ss_cold, against -0.52 % before the four-stage element; tt, ss_hot and ff_hot
+   moved by 0.03 %. The whole-channel decks start from zero (uic), and at ss_cold
+   the element's inner nodes take seconds to rise to the summing node's level.
+   While they sit low, the devices next to the summing node and the far plate
+   conduct in diode mode, which the old pair, with its midpoint below both ends,
+   did not. Whether that explains the 0.2 % was not run down: an ``.ic`` on the
+   inner nodes stopped ngspice at the kit's parameter check of a bias pfet (Pclm
+   negative at ss, -20 C), and the deck was left as it is.
+
 Summing-node bias rectified the chop-edge kicks
    With full scale held, each summing node swings from about 0.87 V to 1.83 V at one
    chop edge and to 0.07 V at the next. In the old element an upward kick

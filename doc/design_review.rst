@@ -244,7 +244,7 @@ capacitance.
        -4.19 mV at ss_hot)
    * - At ss_cold the bias element's 6e-15 S is below what the operating point
        resolves, so the summing-node check of ``ccca_offset`` trips in 13 of 30
-       mismatch samples.
+       mismatch samples, 20 of 30 with the four-stage element.
      - minor
      - None; the check stands and the misses are listed.
      - ``make mismatch``, pending ``mismatch_ccca_offset_cold``

@@ -37,55 +37,56 @@ built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from a local run of `.ci/run` on a clean clone of commit 2472f04
+The figures come from a local run of `.ci/run` on a clean clone of commit 6b0523d
 with an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated
 in every whole-channel run. It ended SIGNOFF OPEN with exit 0. Own rows are the
 project's, not the specification's.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, worst level error | at most 2 % FS | 0.26 % | | | | met |
-| function, worst level error | at most 2 % FS | 0.26 % | 0.46 % | 0.51 % | 0.20 % | met |
-| gain at +0.5 FS | within 2 % | -0.52 % | -0.52 % | -0.58 % | -0.32 % | met |
+| function_typical, worst level error | at most 2 % FS | 0.24 % | | | | met |
+| function, worst level error | at most 2 % FS | 0.24 % | 0.51 % | 0.46 % | 0.33 % | met |
+| gain at +0.5 FS | within 2 % | -0.49 % | -0.72 % | -0.61 % | -0.29 % | met |
 | wake-up at idle | at most 30 us | 0 us | 0 us | 0 us | 0 us | met |
-| pop during wake-up | at most 20 mV | 0.40 mV | 0.13 mV | 0.19 mV | 0.00 mV | met |
-| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 10.6, 0, 10.9 us; 0.64, 0.31, 0.26 mV | | | | met |
+| pop during wake-up | at most 20 mV | 0.10 mV | 0.00 mV | 0.00 mV | 0.00 mV | met |
+| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 12.0, 0, 11.6 us; 0.024, 0.004, 0.015 mV | | | | met |
 | supply current at idle | at most 2.4 mA | 1.69 mA analog | | | | open: the logic's share from the flow is missing |
-| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 14.3 | 13.1 | 17.6 | 17.2 | met |
-| CCCA settling after the dead-band | at most 250 ns | 33.7 ns | 40.6 ns | 38.4 ns | 28.3 ns | met |
-| CCCA phase margin | at least 60 deg | 77.3 | 70.9 | 74.4 | 78.9 | met |
+| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 14.3 | 13.1 | 17.6 | 17.6 | met |
+| CCCA settling after the dead-band | at most 250 ns | 33.9 ns | 40.6 ns | 38.4 ns | 32.0 ns | met |
+| CCCA phase margin | at least 60 deg | 77.2 | 70.9 | 74.3 | 78.9 | met |
 | CCCA common-mode phase margin | at least 45 deg | 66.5 | 69.1 | 70.7 | 66.6 | met |
 | loop filter amplifier phase margin | at least 60 deg | 77.9 | 68.7 | 80.4 | 74.5 | met |
 | loop filter common-mode phase margin | at least 45 deg | 83.2 | 85.9 | 81.6 | 78.8 | met |
 | bias start-up | at most 5 us | 0.57 us | 0.70 us | 0.71 us | 0.52 us | met |
 | power-down current (stretch, ff_hot) | at most 1 uA | | | | 147 uA | not met |
-| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 5.80 mV | 4.92 mV | 4.90 mV | met |
+| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 5.91 mV | 4.93 mV | 4.90 mV | met |
 | comparator delay at full scale, rise and fall (own) | at most 8 ns | 2.05, 1.51 ns | 2.52, 2.52 ns | 2.43, 2.02 ns | 1.95, 1.01 ns | met |
-| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.45 to 1.73 ns | 2.22 to 2.56 ns | 2.42 to 2.80 ns | 1.20 to 1.45 ns | met |
-| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.12 mV | | met |
-| input pair tail vds - vdsat in that run (own) | at least 0 | | | 85.3 mV | | met |
-| summing-node common mode where the charge per chop period balances, no acceleration (own) | within 10 mV | 1000 | 1000 | 1000 | -192 mV | not met |
+| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.44 to 1.73 ns | 2.22 to 2.56 ns | 2.42 to 2.80 ns | 1.20 to 1.45 ns | met |
+| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.21 mV | | met |
+| input pair tail vds - vdsat in that run (own) | at least 0 | | | 85.5 mV | | met |
+| summing-node common mode where the charge per chop period balances (own) | within 10 mV | -2.68 mV | -2.88 mV | -4.19 mV | -1.89 mV | met |
 | output stage vds - vdsat with code 1.125 held (own) | at least 0 | 41.1 mV | 46.0 mV | 30.9 mV | 28.9 mV | met |
 
 The CCCA rows, the walk rows and the CCCA inside every whole-channel run use the
 CCCA's schematic devices with the capacitance extracted from its drawn layout. The
 other blocks are schematics.
 
-The walk row prints 1000 where its bench cannot conclude: at tt, ss_cold and ss_hot
-the bias element's midpoint moves over seconds, and the bound that its full capacity
-leaves either way does not cross zero between -250 and +100 mV. At ff_hot, where it
-settles within the run, the element itself rectifies the chop-edge kicks and the
-summing nodes settle 192 mV low, which the tail's 305 mV of room there covers. The
-row stands on the pending list; the design notes hold the mechanism and the attempt
-made against it.
+The walk row comes from `ccca_charge`, which holds full scale for six chop periods
+and finds the summing-node common mode where the net charge per chop period through
+the reset switches and the bias element crosses zero. The element's replicas are sped
+up by a threshold shift so that they settle within the run, and their charge is scaled
+back by the speed-up; a replica at the kit's threshold matches the element's own charge
+within 1.7 %. The four-stage element across each gain capacitor replaced a
+back-to-back pair that walked 192 mV at ff_hot; the design notes hold the mechanism
+and both attempts.
 
 Under mismatch the wake-up is the unmute at 10.46 us plus the loop's settling onto
-the sample's offset (final values of -2.6, -1.0 and -2.9 mV); the second sample never
+the sample's offset (final values of -3.8, -0.6 and -2.6 mV); the second sample never
 leaves the 2 mV band. The wake-up at the corners reads 0 us because the 26-period
 mean of the idle output stays within 2 mV of its final value from the release on.
 The bench fails unless reset falls (10.46 us after the release at every corner) and
 the bridge runs in the last window (26 rising edges of OUTP, common mode 0.48 to 0.50
-of the supply). Every settled staircase window moved by at most 0.14 % of full scale
+of the supply). Every settled staircase window moved by at most 0.11 % of full scale
 against the window one frame earlier. The idle analog current is 1.69 mA at tt, 1.23
 at ss_cold, 1.59 at ss_hot and 2.49 at ff_hot.
 
@@ -133,36 +134,44 @@ is the bench for that figure.
 `make mismatch` runs 30 fixed-seed samples of the benches where matching matters: at
 tt the CCCA offset, the comparator at full scale and the bias start-up, at ss_cold the
 CCCA offset again for the room under the input pair, and at ss_hot the CCCA output
-stage at code 1.125. The figures are from commit a2d4b7e, whose netlists are those
+stage at code 1.125. The figures are from commit 6b0523d, whose netlists are those
 of the local CI run, with the CCCA as its schematic devices plus Magic's extracted
 capacitance.
 
 | Figure | Corner | Limit | Worst | Mean | Sigma |
 |---|---|---|---|---|---|
-| CCCA raw offset for 5 mV of pair offset (`ccca_offset`) | tt | within 50 mV | 8.34 mV | 5.08 mV | 1.29 mV |
+| CCCA raw offset for 5 mV of pair offset (`ccca_offset`) | tt | within 50 mV | 8.33 mV | 5.08 mV | 1.29 mV |
 | input pair tail vds - vdsat (`ccca_offset`) | tt | at least 0 | 151 mV | 178 mV | 12 mV |
 | comparator delay at full scale, rising | tt | at most 8 ns | 4.42 ns | 2.26 ns | 1.01 ns |
 | comparator delay at full scale, falling | tt | at most 8 ns | 4.00 ns | 2.48 ns | 0.83 ns |
 | bias start-up | tt | at most 5 us | 0.614 us | 0.572 us | 0.015 us |
-| input pair tail vds - vdsat (`ccca_offset`) | ss_cold | at least 0 | 32.5 mV | 56.1 mV | 10.8 mV |
-| CCCA raw offset, the 17 samples that passed their check | ss_cold | within 50 mV | 8.69 mV | 5.43 mV | 1.44 mV |
-| output stage vds - vdsat at code 1.125 (`ccca_swing`) | ss_hot | at least 0 | 5.3 mV | 26.1 mV | 6.8 mV |
+| input pair tail vds - vdsat (`ccca_offset`) | ss_cold | at least 0 | 28.2 mV | 51.3 mV | 10.3 mV |
+| CCCA raw offset, the 10 samples that passed their check | ss_cold | within 50 mV | 6.90 mV | 5.10 mV | 1.15 mV |
+| output stage vds - vdsat at code 1.125 (`ccca_swing`) | ss_hot | at least 0 | 5.39 mV | 26.1 mV | 6.8 mV |
 
-Misses: at ss_cold, 13 of the 30 `ccca_offset` samples trip the bench's check that
-the summing nodes sit within 1 mV of the raw outputs (0.12 to 2.59 mV over all 30).
-There the bias element conducts about 6e-15 S, and the solver's own error is of that
-size: one of those samples reads 1.46 mV with the sparse solver and 0.45 mV with KLU.
-The misses stand on the pending list. Before the CMFB was reworked, 2 of 30 ss_cold
-samples had the tail in triode (-13.2 mV), and 10 ss_hot samples of `ccca_swing`
-read -9.1 to 27.1 mV (see the design notes).
+Misses: at ss_cold, 20 of the 30 `ccca_offset` samples trip the bench's check that
+the summing nodes sit within 1 mV of the raw outputs (0.02 to 6.79 mV over all 30).
+There the bias element conducts about 6e-15 S, and the operating point does not find
+its inner nodes: in the worst sample one sits 0.34 V below both ends of the element
+with 1e-11 A flowing into it, which is no solution, and tighter tolerances, KLU, more
+gmin or source steps and nodesets did not mend it. With the two-device element that
+the four-stage one replaced, 13 of 30 tripped. The misses stand on the pending list.
+Before the CMFB was reworked, 2 of 30 ss_cold samples had the tail in triode
+(-13.2 mV), and 10 ss_hot samples of `ccca_swing` read -9.1 to 27.1 mV (see the design
+notes). The walk of the summing nodes was not run under mismatch, because the
+replicas of `ccca_charge` would each draw their own; the design notes give an
+estimate.
 
 ### Crossed corners
 
 `make crossed-corners` runs each block's shortest bench at the supply, temperature
 and passive corners that the four sign-off corners leave out. The table and what
-failed there are in `doc/crossed_corners.rst`, from commit a2d4b7e. One figure misses
-its row: at ff, -20 C and 1.98 V the earliest element edge trails the hold opening by
-0.96 ns against the own row's 1 ns. It stands on the pending list.
+failed there are in `doc/crossed_corners.rst`, from commit 6b0523d. Two figures miss
+their rows: at ff, -20 C and 1.98 V the earliest element edge trails the hold opening
+by 0.96 ns against the own row's 1 ns, and at ss, -20 C and 1.98 V `ccca_offset`
+finds the summing nodes 3.83 mV from the raw outputs against its 1 mV check, where
+the operating point no longer resolves the bias element's inner nodes. Both stand on
+the pending list.
 
 ### Full scale
 
@@ -184,12 +193,13 @@ two frames and the level is still moving in its window (see the design notes).
 ![CCCA layout](doc/ccca_layout.png)
 
 `make layout` draws the CCCA with Magic from the kit's device generators
-(`layout/gostrel_ccca.tcl`), 282 x 374 um (105,300 um2). `signoff run signoff/ccca.toml`
-on commit 32ba1ff finds it DRC clean in the kit's KLayout deck and Magic's full rules,
-LVS matched (216 devices, 11 ports), with 4.5 pF of extracted wiring capacitance. Its
-own row, the closed-loop gain of the block alone with the chopper stopped, reads
--0.38 % at tt, -0.36 % at ss_cold and -0.46 % at ff_hot on the extracted layout. The planted
-layout fault, a missing via on one C_GAIN top-plate strap, is caught by LVS.
+(`layout/gostrel_ccca.tcl`), 282 x 377 um (106,224 um2). `signoff run signoff/ccca.toml`
+in the local CI run on commit 6b0523d finds it DRC clean in the kit's KLayout deck and
+Magic's full rules, LVS matched (228 devices, 11 ports), with 4.6 pF of extracted wiring
+capacitance. Its own row, the closed-loop gain of the block alone with the chopper
+stopped, reads -0.37 % at tt, -0.36 % at ss_cold and -0.28 % at ff_hot on the extracted
+layout. The planted layout fault, a missing via on one C_GAIN top-plate strap, is caught
+by LVS.
 
 The channel's benches simulate the CCCA's schematic devices with every capacitor of
 Magic's extraction added (`make ccca-extracted`), because Magic renumbers the devices
@@ -208,7 +218,7 @@ figure and the logic fault wait for the model and the logic bench.
 
 ### Blocks at tt
 
-Each figure is from the schematic at tt (the CCCA with its extracted capacitance), printed by `signoff sim signoff/gostrel.toml BENCH --corner tt` on the netlists of commit 2472f04 or earlier where the block has not changed since.
+Each figure is from the schematic at tt (the CCCA with its extracted capacitance), printed by `signoff sim signoff/gostrel.toml BENCH --corner tt` on the netlists of commit 6b0523d for gostrel_ccca, and of 2472f04 or earlier where a block has not changed since.
 
 | Block | Bench | Figures at tt |
 |---|---|---|
