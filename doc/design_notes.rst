@@ -88,6 +88,11 @@ Whole channel still over its CPU budget
    22.4 us (26 per 40 us) on commit f229fe8, and agreed with ngspice's default
    tolerances within 0.027 % of full scale (``make accuracy``); the looser settings
    above were not tried again since.
+   The four-stage summing-node bias element (commit 6b0523d) adds 12 MOSFETs and six
+   high-impedance nodes to every whole-channel run. In the local CI run on ea3986e
+   the staircase took 31.0 to 34.6 CPU-minutes and the wake-up 26.8 to 29.4, 5 to 9 %
+   more than on 2472f04, and CI took 50 min 47 s. Where that time goes inside the
+   runs was not measured.
 
 Full scale clips after a step from -FS
    The first full-scale record stepped from -FS straight to code 1.125. The bridge
@@ -288,7 +293,13 @@ Summing-node walk measured per chop period
    devices to settle within the run (630 times at tt, 1.0e6 at ss_cold, 315 at
    ss_hot, 3.2 at ff_hot, from the conductance at the operating point) and scaled
    back by that factor. A replica at the kit's threshold matches the element's own
-   charge in the last period within 1.7 % of the larger side's at every corner. In
+   charge in the last period within 1.7 % of the larger side's at every corner.
+   Two checks take a change against a larger charge than before, because at tt one
+   side's element charge and the switches' net charge sit near zero: the replica's
+   against the larger side's (10 %, was 25 % of each side's own), and the
+   switches' repeat against the sum of the nfet's and the pfet's sizes (2 %, was of
+   their net). Both were changed after they tripped at tt on those near-zero
+   charges (38 % and 3.0 %). In
    the element study at ff, 85 C, a twentyfold speed-up moved the crossing from
    -1.1 to -0.05 mV. On this commit the settled walk reads -2.68 mV (tt), -2.88 mV
    (ss_cold), -4.19 mV (ss_hot) and -1.89 mV (ff_hot), against 10 mV, and the row

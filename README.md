@@ -107,18 +107,20 @@ design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 30.4 | 33.1 | 31.0 | 29.5 |
-| `wake` | 36.2 us | 25.8 | 27.6 | 25.8 | 24.5 |
+| `function` | 42.1 us | 32.6 | 34.6 | 32.6 | 31.0 |
+| `wake` | 36.2 us | 27.4 | 29.4 | 27.7 | 26.8 |
 
-The CPU-minutes above are from the same local CI run, with twelve sign-off runs
-sharing the eight cores. That is 28 to 31 CPU-minutes per 40 us, against the
-architecture's budget of 15, and stands on the pending list. The three mismatch
-samples of `wake` took 26.3 to 27.3 CPU-minutes each. The CI run took 47 min 55 s and
-343 CPU-minutes, against the aim of 45 minutes; the whole-channel runs are 306 of
-those CPU-minutes. A second local CI run, on commit a1d4f7a (one bench's sign probes
-changed model since), printed the same figures for every row, ended SIGNOFF OPEN with
-exit 0 and took 49 min 6 s and 356 CPU-minutes; there `function` took 30.6 to 34.0
-CPU-minutes and `wake` 25.1 to 29.1.
+The CPU-minutes above are from a local CI run on commit ea3986e (a clean clone, empty
+HOME), with twelve sign-off runs sharing the eight cores. That is 29 to 33 CPU-minutes
+per 40 us, against the architecture's budget of 15, and stands on the pending list.
+The three mismatch samples of `wake` took 27.7 to 28.1 CPU-minutes each. The CI run
+ended SIGNOFF OPEN with exit 0 and took 50 min 47 s, against the aim of 45 minutes;
+its figures are those of the run on 6b0523d in the table above, which shared the
+machine with the mismatch and crossed-corner sweeps and took 62 min 47 s. Before the
+four-stage bias element (commit 2472f04) `function` took 30.4 CPU-minutes at tt and
+`wake` 25.8, and CI 47 min 55 s: the element adds 12 MOSFETs and six high-impedance
+nodes to every whole-channel run, and the runs take 5 to 9 % longer.
+Where that time goes inside the runs was not measured.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
