@@ -295,11 +295,14 @@ Summing-node walk measured per chop period
    back by that factor. A replica at the kit's threshold matches the element's own
    charge in the last period within 1.7 % of the larger side's at every corner.
    Two checks take a change against a larger charge than before, because at tt one
-   side's element charge and the switches' net charge sit near zero: the replica's
-   against the larger side's (10 %, was 25 % of each side's own), and the
-   switches' repeat against the sum of the nfet's and the pfet's sizes (2 %, was of
-   their net). Both were changed after they tripped at tt on those near-zero
-   charges (38 % and 3.0 %). In
+   side's element charge and the switches' net charge sit near zero. The replica
+   check now runs at every corner, against the larger side's charge (10 %); before,
+   it ran only where the element had settled, which was ff_hot alone, against each
+   side's own (25 %). The switches' repeat is taken against the sum of the nfet's
+   and the pfet's sizes (2 %) instead of their net, which is looser where the two
+   nearly cancel. Both were changed after they tripped at tt on those near-zero
+   charges (38 % and 3.0 %; the switches' net there is 7e-7 fC per period, about
+   3 uV of walk). In
    the element study at ff, 85 C, a twentyfold speed-up moved the crossing from
    -1.1 to -0.05 mV. On this commit the settled walk reads -2.68 mV (tt), -2.88 mV
    (ss_cold), -4.19 mV (ss_hot) and -1.89 mV (ff_hot), against 10 mV, and the row
