@@ -274,7 +274,7 @@ Xpaths_b11 offset_b11 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_d
 
 
 .control
-set periods = 6
+set periods = 8
 set offsets = ( 1 2 3 4 5 6 7 8 9 10 11 )
 set failed = 0
 
@@ -555,9 +555,7 @@ if abs(predicted_drift_uv) > 50
 end
 
 * The switches' charge must repeat between the last two chop periods
-* The nfet's and the pfet's charge nearly cancel, so the change of their sum is
-* taken against the sum of their sizes.
-let switch_change_pct = larger(abs(switches_a - charges[7] - charges[8])/(abs(charges[1]) + abs(charges[2])), abs(switches_b - charges[10] - charges[11])/(abs(charges[4]) + abs(charges[5])))*100
+let switch_change_pct = larger(abs(switches_a/(charges[7] + charges[8]) - 1), abs(switches_b/(charges[10] + charges[11]) - 1))*100
 echo "switch_change_pct = $&switch_change_pct"
 if switch_change_pct > 2
   echo "the switches' charge still changes between the last two chop periods"

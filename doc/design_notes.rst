@@ -294,21 +294,20 @@ Summing-node walk measured per chop period
    ss_hot, 3.2 at ff_hot, from the conductance at the operating point) and scaled
    back by that factor. A replica at the kit's threshold matches the element's own
    charge in the last period within 1.7 % of the larger side's at every corner.
-   Two checks take a change against a larger charge than before, because at tt one
-   side's element charge and the switches' net charge sit near zero. The replica
-   check now runs at every corner, against the larger side's charge (10 %); before,
-   it ran only where the element had settled, which was ff_hot alone, against each
-   side's own (25 %). The switches' repeat is taken against the sum of the nfet's
-   and the pfet's sizes (2 %) instead of their net, which is looser where the two
-   nearly cancel. Both were changed after they tripped at tt on those near-zero
-   charges (38 % and 3.0 %; the switches' net there is 7e-7 fC per period, about
-   3 uV of walk). In
-   the element study at ff, 85 C, a twentyfold speed-up moved the crossing from
-   -1.1 to -0.05 mV. On this commit the settled walk reads -2.68 mV (tt), -2.88 mV
-   (ss_cold), -4.19 mV (ss_hot) and -1.89 mV (ff_hot), against 10 mV, and the row
-   is met. Not run under the kit's mismatch, because each replica would draw its
-   own: in the element study one first-stage device shifted by 6 mV (about one
-   sigma) moved the crossing by 1.7 mV at ff, 85 C, about 5 mV for all eight
+   The replica check now runs at every corner, against the larger side's charge
+   (10 %), because at tt one side's element charge sits near zero (it read 38 % of
+   that side's own); before, it ran only where the element had settled, which was
+   ff_hot alone, against each side's own (25 %). The switches' repeat check stays
+   as it was, 2 % of their net charge. At six chop periods it tripped at tt (3.0 %,
+   the kicks still moving by 0.43 mV between periods), so the bench holds full
+   scale for eight, where it reads 0.016 % at tt and the kicks repeat within
+   0.4 mV at every corner. In the element study at ff, 85 C, a twentyfold speed-up
+   moved the crossing from -1.1 to -0.05 mV. With eight chop periods the settled
+   walk reads -2.68 mV (tt), -2.89 mV (ss_cold), -4.18 mV (ss_hot) and -1.76 mV
+   (ff_hot), against 10 mV, and the row is met; six periods gave -2.68, -2.88,
+   -4.19 and -1.89 mV. Not run under the kit's mismatch, because each replica would
+   draw its own: in the element study one first-stage device shifted by 6 mV (about
+   one sigma) moved the crossing by 1.7 mV at ff, 85 C, about 5 mV for all eight
    devices by a root-sum-square estimate.
 
 Cascodes out of saturation at code 1.125

@@ -151,7 +151,7 @@ of the whole channel.
        1.2 V at tt); edge alignment would not remove it.
      - ``ccca_walk`` at ss_hot (20 frames of held full scale, walk accelerated),
        ``frame_timing`` at every corner, and ``ccca_charge`` at every corner (row
-       ``ccca_walk_settled``: -2.68, -2.88, -4.19, -1.89 mV at tt, ss_cold, ss_hot,
+       ``ccca_walk_settled``: -2.68, -2.89, -4.18, -1.76 mV at tt, ss_cold, ss_hot,
        ff_hot). The same bench first found the reset pfet rectifying the kicks
        above VDD, then the old back-to-back pair pumping charge from the chopped
        output (192 mV at ff_hot).
@@ -241,7 +241,7 @@ capacitance.
        bias element then still walked 192 mV at ff_hot, from the chopped output
        across it; the four-stage element across the gain capacitor replaced it.
      - ``ccca_charge`` at every corner, row ``ccca_walk_settled`` met (worst
-       -4.19 mV at ss_hot)
+       -4.18 mV at ss_hot)
    * - At ss_cold the bias element's 6e-15 S is below what the operating point
        resolves, so the summing-node check of ``ccca_offset`` trips in 13 of 30
        mismatch samples, 20 of 30 with the four-stage element.

@@ -64,14 +64,14 @@ project's, not the specification's.
 | element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.44 to 1.73 ns | 2.22 to 2.56 ns | 2.42 to 2.80 ns | 1.20 to 1.45 ns | met |
 | summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.21 mV | | met |
 | input pair tail vds - vdsat in that run (own) | at least 0 | | | 85.5 mV | | met |
-| summing-node common mode where the charge per chop period balances (own) | within 10 mV | -2.68 mV | -2.88 mV | -4.19 mV | -1.89 mV | met |
+| summing-node common mode where the charge per chop period balances (own) | within 10 mV | -2.68 mV | -2.89 mV | -4.18 mV | -1.76 mV | met |
 | output stage vds - vdsat with code 1.125 held (own) | at least 0 | 41.1 mV | 46.0 mV | 30.9 mV | 28.9 mV | met |
 
 The CCCA rows, the walk rows and the CCCA inside every whole-channel run use the
 CCCA's schematic devices with the capacitance extracted from its drawn layout. The
 other blocks are schematics.
 
-The walk row comes from `ccca_charge`, which holds full scale for six chop periods
+The walk row comes from `ccca_charge`, which holds full scale for eight chop periods
 and finds the summing-node common mode where the net charge per chop period through
 the reset switches and the bias element crosses zero. The element's replicas are sped
 up by a threshold shift so that they settle within the run, and their charge is scaled
