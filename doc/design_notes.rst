@@ -89,10 +89,11 @@ Whole channel still over its CPU budget
    tolerances within 0.027 % of full scale (``make accuracy``); the looser settings
    above were not tried again since.
    The four-stage summing-node bias element (commit 6b0523d) adds 12 MOSFETs and six
-   high-impedance nodes to every whole-channel run. In the local CI run on ea3986e
-   the staircase took 31.0 to 34.6 CPU-minutes and the wake-up 26.8 to 29.4, 5 to 9 %
-   more than on 2472f04, and CI took 50 min 47 s. Where that time goes inside the
-   runs was not measured.
+   high-impedance nodes to every whole-channel run. In the local CI run on 8d4e82c
+   the staircase took 29.4 to 33.0 CPU-minutes and the wake-up 24.5 to 27.5, about
+   as on 2472f04, and CI 48 min 38 s. A run on ea3986e with the same netlists read
+   5 to 9 % more (50 min 47 s), so one CI run's times move by that much from the
+   next.
 
 Full scale clips after a step from -FS
    The first full-scale record stepped from -FS straight to code 1.125. The bridge

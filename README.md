@@ -38,7 +38,7 @@ built stand in `signoff/pending`.
 ### Sign-off rows
 
 The figures come from a local run of `.ci/run` on a clean clone of commit 6b0523d
-with an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated
+(the walk row from the run on 8d4e82c, whose bench holds eight chop periods) with an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated
 in every whole-channel run. It ended SIGNOFF OPEN with exit 0. Own rows are the
 project's, not the specification's.
 
@@ -107,20 +107,21 @@ design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 32.6 | 34.6 | 32.6 | 31.0 |
-| `wake` | 36.2 us | 27.4 | 29.4 | 27.7 | 26.8 |
+| `function` | 42.1 us | 30.3 | 33.0 | 31.1 | 29.4 |
+| `wake` | 36.2 us | 25.4 | 27.5 | 25.3 | 24.5 |
 
-The CPU-minutes above are from a local CI run on commit ea3986e (a clean clone, empty
-HOME), with twelve sign-off runs sharing the eight cores. That is 29 to 33 CPU-minutes
+The CPU-minutes above are from a local CI run on commit 8d4e82c (a clean clone, empty
+HOME), with twelve sign-off runs sharing the eight cores. That is 27 to 31 CPU-minutes
 per 40 us, against the architecture's budget of 15, and stands on the pending list.
-The three mismatch samples of `wake` took 27.7 to 28.1 CPU-minutes each. The CI run
-ended SIGNOFF OPEN with exit 0 and took 50 min 47 s, against the aim of 45 minutes;
-its figures are those of the run on 6b0523d in the table above, which shared the
-machine with the mismatch and crossed-corner sweeps and took 62 min 47 s. Before the
+The three mismatch samples of `wake` took 25.7 to 26.4 CPU-minutes each. The CI run
+ended SIGNOFF OPEN with exit 0 and took 48 min 38 s, against the aim of 45 minutes.
+Its figures are those of the table above; only the walk row moved, because its
+bench now holds eight chop periods (-2.68, -2.89, -4.18 and -1.76 mV). Before the
 four-stage bias element (commit 2472f04) `function` took 30.4 CPU-minutes at tt and
-`wake` 25.8, and CI 47 min 55 s: the element adds 12 MOSFETs and six high-impedance
-nodes to every whole-channel run, and the runs take 5 to 9 % longer.
-Where that time goes inside the runs was not measured.
+`wake` 25.8, about the same. A run on ea3986e read 5 to 9 % more (function 32.6 at tt,
+50 min 47 s) on the same netlists, which is how far one CI run's times can move from
+the next; the run on 6b0523d, which shared the machine with the mismatch and
+crossed-corner sweeps, took 62 min 47 s.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
