@@ -22,6 +22,9 @@ Xdac one one one one one one one one one one one one one one one one
 
 Xccca sump sumn outp outn chop hold reset ibias vcm vdd vss gostrel_ccca
 
+* Wells of the summing-node bias element, which no extraction holds
+.include build/extracted/gostrel_ccca_wells.spice
+
 * Filter input resistors, five 48 kohm units a side, returned to VCM
 XRP1 outp rp1 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
 XRP2 rp1 rp2 vss sky130_fd_pr__res_high_po W=0.35 L=47.4
@@ -86,12 +89,18 @@ echo "tail_margin_mv = $&tail_margin_mv"
 * The element's four stages sit near zero bias, so their series conductance
 * sets the DC return; in each stage the two devices conduct in parallel, each
 * with its gate and source together. The reset switches put one n+ and one p+
-* drain on each summing node.
+* drain on each summing node, and XMRA2 its n-well. The sum of the three is the
+* offset if none cancelled, while sum_cm_shift_mv is what they leave together.
 define stages(g1, g2, g3, g4, g5, g6, g7, g8) 1/(1/(g1 + g2) + 1/(g3 + g4) + 1/(g5 + g6) + 1/(g7 + g8))
 let bias_g = stages(@m.xccca.xmra1.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra2.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra3.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra4.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra5.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra6.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra7.msky130_fd_pr__pfet_01v8_lvt[gds], @m.xccca.xmra8.msky130_fd_pr__pfet_01v8_lvt[gds])
 let leak_n = @m.xccca.xmzan.msky130_fd_pr__nfet_01v8[ibd]
 let leak_p = @m.xccca.xmzap.msky130_fd_pr__pfet_01v8_hvt[ibd]
-let leak = abs(leak_n) + abs(leak_p)
+* Reading the summing node's well diode stops the run if the wells are missing
+let leak_well = @d.xdwa2.dsky130_fd_pr__model__parasitic__diode_pd2nw[id]
+let leak = abs(leak_n) + abs(leak_p) + abs(leak_well)
+echo "reset_n_leakage_a = $&leak_n"
+echo "reset_p_leakage_a = $&leak_p"
+echo "well_leakage_a = $&leak_well"
 let leak_offset_mv = leak/bias_g*1e3
 echo "bias_conductance_s = $&bias_g"
 echo "junction_leakage_a = $&leak"

@@ -62,6 +62,10 @@ XMFF vcmfb vcmfb vss vss sky130_fd_pr__nfet_01v8 W=12.8 L=2 ad=3.712 as=3.712 pd
 * back-to-back pair it replaces saturated beyond a few UT and let its floating
 * midpoint pump charge from the square wave. Each device sits in a well on its own
 * gate terminal, so the two devices of a stage mirror each other.
+* Each well's junction to the substrate leaks into its node (about 2e-13 A at
+* 85 C). Magic extracts no such diode from the drawn layout, so LVS would refuse
+* it here. scripts/ccca_extracted.tcl writes the wells, sized from the drawn
+* cells, into an include file for the benches that judge leakage.
 XMRA1 sump biasa1 biasa1 biasa1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 1, tens of gigaohms near zero bias, about 0.11 V of the square wave
 XMRA2 biasa1 sump sump sump sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of XMRA1
 XMRA3 biasa1 biasa2 biasa2 biasa2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stage 2, four stages keep the full-scale current near 0.2 % of the signal charge at ff, 85 C
@@ -138,8 +142,8 @@ XMHBp demn holdd outn vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.
 * Hold and reservoir capacitors
 XCHA outp vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ about 2 pF holds the filter input
 XCHB outn vss sky130_fd_pr__cap_mim_m3_1 W=31 L=31 $ about 2 pF holds the filter input
-XCDA demp vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ about 1.5 pF softens the chop-edge kick
-XCDB demn vss sky130_fd_pr__cap_mim_m3_1 W=27 L=27 $ about 1.5 pF softens the chop-edge kick
+XCDA demp vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ about 2.9 pF softens the chop-edge kick and sets the loop's margin with hold open
+XCDB demn vss sky130_fd_pr__cap_mim_m3_1 W=38 L=38 $ about 2.9 pF softens the chop-edge kick and sets the loop's margin with hold open
 
 * Gain capacitors
 XCGP0 sump gainp sky130_fd_pr__cap_mim_m3_1 W=5.93 L=5.93 $ one coarse element
