@@ -77,9 +77,12 @@ demo: all
 	signoff sim signoff/gostrel.toml function --corner tt
 	signoff sim signoff/gostrel.toml wake --corner tt
 
-# Whole channel at -FS, +FS and code 1.125, too long for CI
+# Whole channel from -FS to +FS in eight levels, then at -FS, +FS and code 1.125,
+# too long for CI
 # Code 1.125 follows +FS, because a step from -FS clips the bridge for two frames.
 full-scale: all
+	tclsh scripts/variant.tcl full_scale benches/full_scale.sp \
+	    "python3 measure/function_post.py --record-name full_scale.txt --gain-level none" tt
 	tclsh scripts/variant.tcl function_full_scale benches/function.sp \
 	    "python3 measure/function_post.py --gain-level none" tt \
 	    level1_coarse=0 level2_coarse=32 level3_coarse=32 level3_fine=32

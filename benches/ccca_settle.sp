@@ -53,6 +53,35 @@ Xfilter outp outn bridge_p bridge_n lfp lfn filter_reset ib1 ib2 vcm vdd vss gos
 .control
 save outp outn sump sumn vdd
 tran 0.1n 7.95u 0 1n
+
+* Keep every junction on the summing nodes reverse-biased
+* The reset switches put an n+ drain to the substrate and a p+ drain in a well at
+* VDD on each summing node, and the bias element's well sits on it, so each node
+* must stay between the rails at every chop edge with full scale held. The search
+* runs on the simulator's own time points, before linearize, so a kick of a
+* hundred picoseconds is not stepped over.
+let after_reset = time ge 100e-9 + 65*20.032e-9
+let sum_low = vecmin(v(sump) + 10*(1 - after_reset))
+let sum_low_n = vecmin(v(sumn) + 10*(1 - after_reset))
+if sum_low_n < sum_low
+  let sum_low = sum_low_n
+end
+let sum_high = vecmax(v(sump)*after_reset)
+let sum_high_n = vecmax(v(sumn)*after_reset)
+if sum_high_n > sum_high
+  let sum_high = sum_high_n
+end
+let supply_end = v(vdd)[length(v(vdd)) - 1]
+let sum_low_mv = sum_low*1e3
+let sum_high_margin_mv = (supply_end - sum_high)*1e3
+let sum_junction_margin_mv = sum_low_mv
+if sum_high_margin_mv < sum_junction_margin_mv
+  let sum_junction_margin_mv = sum_high_margin_mv
+end
+echo "sum_low_mv = $&sum_low_mv"
+echo "sum_high_margin_mv = $&sum_high_margin_mv"
+echo "sum_junction_margin_mv = $&sum_junction_margin_mv"
+
 linearize outp outn sump sumn vdd
 
 * Timing and band from the supply

@@ -64,12 +64,12 @@ set reset_p_l 0.35
 set reset_inv_n_w 1
 set reset_inv_p_w 2
 
-set chop_in_n_w 3
-set chop_in_p_w 6
-set taper_n_w 2
-set taper_p_w 4
+set chop_in_n_w 6
+set chop_in_p_w 12
+set taper_n_w 6
+set taper_p_w 12
 set phase_n_w 10
-set phase_p_w 20
+set phase_p_w 30
 set logic_l 0.15
 
 set chop_w 70

@@ -96,14 +96,18 @@ XMZI2n resetd resetb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XMZI2p resetd resetb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four small gates
 
 * Chop buffer
-XMDTn chopmid chop vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ light load on the logic, fanout of four
-XMDTp chopmid chop vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ light load on the logic, fanout of four
+* The two phase lines switch the feedback chopper's nfets and pfets, so any skew
+* between them lets the gain capacitor's far plate lag the DAC plates at a chop
+* edge and throws the summing nodes. The taper is strong and the pfets wide to
+* keep both lines together at ss, -20 C.
+XMDTn chopmid chop vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the phase 1 driver and the taper
+XMDTp chopmid chop vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the phase 1 driver and the taper
 XMD1n phase1 chopmid vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
-XMD1p phase1 chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives one clock line of the choppers
-XMD2n chopbuf chopmid vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper to the matching line
-XMD2p chopbuf chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ taper to the matching line
+XMD1p phase1 chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ three times the nfet, so the line rises as fast as it falls at ss, -20 C
+XMD2n chopbuf chopmid vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ strong taper, so phase 0 trails phase 1 by little
+XMD2p chopbuf chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strong taper, so phase 0 trails phase 1 by little
 XMD3n phase0 chopbuf vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
-XMD3p phase0 chopbuf vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ drives one clock line of the choppers
+XMD3p phase0 chopbuf vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ three times the nfet, so the line rises as fast as it falls at ss, -20 C
 
 * Output chopper
 XMOAn rawn phase0 demp vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
