@@ -141,10 +141,85 @@ Chop-edge kick
    chop edge with full scale held pushed the summing nodes past the rails. A 1.5 pF
    MIM on each demodulated output limits the swing to about 0.92 V at tt.
 
+Summing-node kick from fast plates
+   With full scale held, ``ccca_settle`` threw each summing node about 1.18 V at
+   every chop edge at ff_hot, to -0.13 V and 2.17 V, so the reset switches' drains
+   and the element's wells conducted for a moment. A record of the edge (scratch deck
+   from ``ccca_settle`` at ff_hot) showed two parts. The CDAC plates moved in 77 ps
+   and crossed 0.15 ns ahead of the chopper phases, and in that time the gain
+   capacitor's far plate still hung on the old demodulated output through a switch,
+   so the node followed the DAC's charge step almost whole. A slower part of about
+   0.5 V followed, while the OTA recharged the far plate and the raw outputs, and
+   that part stays inside the rails.
+
+   Attempts, each at ff_hot with frames 2 to 4 of ``ccca_settle`` (low and high
+   summing-node levels):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - ff_hot
+        - ss_cold
+      * - none
+        - -0.133, 2.167 V
+        - excursion 1.105 V in ``ccca_settle``
+      * - plate drivers a quarter and an eighth of their width
+        - -0.026, 2.127 V and 0.162, 2.090 V
+        - not run
+      * - reservoirs of 38 and 60 um
+        - -0.131, 2.165 V and -0.129, 2.163 V
+        - not run
+      * - one weak driver per plate (0.42 and 1 um)
+        - 0.340, 1.851 V
+        - -0.099 V at the opposite edge
+      * - the same at L = 0.25 and 0.35 um
+        - 0.415, 1.638 V and 0.525, 1.446 V
+        - plates cross 3.4 to 4.1 ns after the frame edge, past the 3 ns bound
+      * - weak drivers, a three times stronger taper and 30 um phase pfets
+        - 0.259, 1.796 V
+        - 0.059, 1.395 V
+
+   The reservoirs do not help, because the kick is over before charge reaches them.
+   At ss_cold the phase 0 line trailed phase 1 by 0.32 ns on its rising edge, behind
+   the chopper's light taper, so the feedback chopper's nfets and pfets switched
+   apart and one summing node went below ground at every second edge.
+
+   Each plate now has one weak driver (0.42 and 1 um, L = 0.15 um for a coarse
+   element) fed from the bit or from a light inverter of it, which gives 0.6 ns plate
+   edges at ff_hot and 1.4 ns at ss_hot. The chop buffer's taper and input stage are
+   three and two times wider and the phase pfets 30 um, so the lines stay together.
+   The slower plates moved the latest edge at ss_hot to 3.12 ns after the hold
+   opens, so the register clock's slow pull-down went from L = 12 to 10.5 um: the
+   edges now lie 2.21 to 2.81 ns after the hold at ss_hot and 1.16 to 1.35 ns at
+   ff_hot. The own row ``ccca_sum_junction_margin`` holds both nodes inside the rails
+   over the step and three edges with full scale held.
+
 Chop delay
    Copying the CDAC's slow stage gave 3.9 ns at ss_cold behind the heavier chopper
    buffers. L = 4.5 um and a 2.1 um pfet gave 2.1 to 2.7 ns there. The stage is gone
    since the register clock carries the designed delay.
+
+Phase margin judged with hold closed
+   ``ccca_loop`` broke the loop only with hold low, where the hold switches are closed
+   and the filter's input resistors and hold capacitors load the outputs. The CCCA
+   settles with hold high, where only the reservoirs load the demodulated outputs, the
+   unity-gain frequency rises from 46 to 68 MHz and the margin fell by 6 to 8.5 deg,
+   to 62.4 deg at ss_cold. The bench now breaks the loop in both hold states and
+   prints the worse. Reservoirs of 33 um gave 64.7 deg with hold open at ss_cold and
+   38 um (about 2.9 pF) 66.9 deg. Settling grew to about 51 ns at ss_cold, against
+   250 ns, and the noise at ss_hot stayed at 17.6 nV/rtHz.
+
+Element wells missing from the netlist
+   Each pfet of the summing-node bias element sits in its own n-well on a summing or
+   inner node, and that well's junction to the substrate leaks about 1.9e-13 A at
+   85 C. No netlist held it. Magic extracts no n-well diode, so LVS refuses it in the
+   schematic, and signoff refuses it in the named netlist, which it matches against
+   the schematic. The layout script lists each well's drawn size (3.96 x 2.26 um) and
+   ``scripts/ccca_extracted.tcl`` writes the wells as the kit's pd2nw diodes into
+   ``build/extracted/gostrel_ccca_wells.spice``, which ``ccca_offset`` includes. At
+   ss_hot the wells move the summing nodes' common mode from -4.6 to -22.6 mV against
+   the raw outputs, and the tail margin from 83.6 to 69.8 mV.
 
 Noise above the limit at 85 C
    The pair had 400 uA of the 750 uA, and the CMFB share of the sinks at L = 2 um gave

@@ -260,3 +260,49 @@ capacitance.
      - None; a later register clock would trade it against the 3 ns bound at
        ss_hot (2.80 ns).
      - ``make crossed-corners``, pending ``crossed_frame_timing``
+
+Review of the corners work
+--------------------------
+
+The corners work was reviewed by reading its netlists, benches and layout script and
+by rerunning short block benches at one corner. Figures are from the CCCA's schematic
+devices with the capacitance extracted from its drawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Case 17: ``ccca_loop`` judged the margin with hold closed, but the CCCA
+       settles with hold open, at a unity-gain frequency about 1.45 times higher
+       (62.4 deg at ss_cold).
+     - serious
+     - Both hold states are judged and the worse is printed. The reservoirs grew
+       from 27 to 38 um a side (about 2.9 pF), giving at least 66.9 deg
+       differential and 63.8 deg common mode at every corner.
+     - ``ccca_loop`` at every corner (rows ``ccca_phase_margin`` and
+       ``ccca_cm_phase_margin``), ``ccca_settle`` and ``ccca_noise``
+   * - Case 18: with full scale held, each chop edge threw the summing nodes about
+       1.18 V at ff_hot, to -0.13 V and 2.17 V, because the CDAC plates moved in
+       77 ps and ahead of the feedback chopper, and at ss_cold the two phase lines
+       were 0.32 ns apart.
+     - serious
+     - One weak driver per plate gives plate edges near the feedback chopper's
+       switching, a stronger chop taper and wider phase pfets keep the phase lines
+       together, and the register clock delay is 0.3 ns shorter so the slower plates
+       stay within 3 ns of the hold. The excursion is 0.82 V at ff_hot, and both
+       nodes stay inside the rails at every corner.
+     - ``ccca_settle`` at every corner, own row ``ccca_sum_junction_margin``;
+       ``frame_timing`` at every corner
+   * - Case 19: the summing nodes' common mode rests on reset-switch leakages that
+       cancel, and the element's n-well diodes were in no netlist.
+     - minor
+     - The wells are written from the layout's drawn sizes as pd2nw diodes into an
+       include file for ``ccca_offset``, because LVS and signoff's netlist match
+       refuse a device that Magic does not extract. Own rows
+       ``ccca_leakage_offset`` (within 25 mV) and ``ccca_tail_margin``.
+     - ``ccca_offset`` at every corner; the walk benches and the whole channel run
+       without the wells (pending ``well_diodes_channel``)
