@@ -134,7 +134,7 @@ C32 e3 raw 0.419f
 C33 e3 resetb 0.9f
 C34 e3 resetd 0.419f
 C35 e3 node 0.419f
-C36 e3 vdd 0.42f
+C36 e3 vdd 0.421f
 C37 e3 vss 10.2f
 .ends summing_paths_a
 
