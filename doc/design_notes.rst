@@ -185,15 +185,25 @@ Summing-node kick from fast plates
    the chopper's light taper, so the feedback chopper's nfets and pfets switched
    apart and one summing node went below ground at every second edge.
 
-   Each plate now has one weak driver (0.42 and 1 um, L = 0.15 um for a coarse
-   element) fed from the bit or from a light inverter of it, which gives 0.6 ns plate
-   edges at ff_hot and 1.4 ns at ss_hot. The chop buffer's taper and input stage are
-   three and two times wider and the phase pfets 30 um, so the lines stay together.
-   The slower plates moved the latest edge at ss_hot to 3.12 ns after the hold
-   opens, so the register clock's slow pull-down went from L = 12 to 10.5 um: the
-   edges now lie 2.21 to 2.81 ns after the hold at ss_hot and 1.16 to 1.35 ns at
-   ff_hot. The own row ``ccca_sum_junction_margin`` holds both nodes inside the rails
-   over the step and three edges with full scale held.
+   One weak driver per plate (0.42 and 1 um, L = 0.15 um for a coarse element), one
+   of them behind a light inverter of the bit, gave 0.6 ns plate edges at ff_hot and
+   1.4 ns at ss_hot. The chop buffer's taper and input stage are three and two times
+   wider and the phase pfets 30 um, so the lines stay together. The slower plates
+   moved the latest edge at ss_hot to 3.12 ns after the hold opens, so the register
+   clock's slow pull-down went from L = 12 to 10.5 um. That arrangement cost six
+   MOSFETs an element instead of four, and ``function`` at tt took 47.7 CPU-minutes
+   against 39.2 for the netlists before the change (two runs of this session on the
+   same machine, neither alone on it), about the 22 % that the added devices are of
+   the channel's 585 MOSFETs.
+
+   Each element now has one buffer on its bit that drives the N plate through a
+   res_high_po resistor (5 um long for a coarse element, 40 um for a fine one) and
+   the P plate through one weak inverter (0.6 and 1.4 um for a coarse element). The
+   channel is back to four MOSFETs an element. In ``ccca_settle`` both summing nodes
+   now stay at least 119, 96, 88 and 108 mV inside the rails at tt, ss_cold, ss_hot
+   and ff_hot (own row ``ccca_sum_junction_margin``), the excursion is 785, 739, 725
+   and 855 mV, settling takes 49 to 58 ns, and ``frame_timing`` puts the edges 1.16
+   to 2.79 ns after the hold opens at the four corners.
 
 Chop delay
    Copying the CDAC's slow stage gave 3.9 ns at ss_cold behind the heavier chopper

@@ -290,11 +290,12 @@ devices with the capacitance extracted from its drawn layout.
        77 ps and ahead of the feedback chopper, and at ss_cold the two phase lines
        were 0.32 ns apart.
      - serious
-     - One weak driver per plate gives plate edges near the feedback chopper's
-       switching, a stronger chop taper and wider phase pfets keep the phase lines
-       together, and the register clock delay is 0.3 ns shorter so the slower plates
-       stay within 3 ns of the hold. The excursion is 0.82 V at ff_hot, and both
-       nodes stay inside the rails at every corner.
+     - Each plate is driven slowly, the N plate through a poly resistor and the P
+       plate through a weak inverter, so the plate edges match the feedback
+       chopper's switching; a stronger chop taper and wider phase pfets keep the
+       phase lines together, and the register clock delay is 0.3 ns shorter so the
+       slower plates stay within 3 ns of the hold. The excursion is 0.86 V at
+       ff_hot, and both nodes stay at least 88 mV inside the rails at every corner.
      - ``ccca_settle`` at every corner, own row ``ccca_sum_junction_margin``;
        ``frame_timing`` at every corner
    * - Case 19: the summing nodes' common mode rests on reset-switch leakages that

@@ -20,19 +20,22 @@ set coarse_contact 1.7
 set fine_contact 0.19
 
 # Set device sizes (W L in um, then an optional threshold flavour)
-# The plate drivers are weak on purpose. At a chop edge with a loud code held, the
-# plates must hand their charge to the summing node no faster than the feedback
-# chopper moves the gain capacitor's far plate, or the node is thrown about 1.2 V
-# for a moment and its junctions conduct. About 0.5 ns plate edges at ff, 85 C
-# match the chopper's switching there.
-set coarse_buffer_n {0.42 0.15}
-set coarse_buffer_p {0.84 0.15}
-set coarse_driver_n {0.42 0.15}
-set coarse_driver_p {1 0.15}
+# The plates are slow on purpose. At a chop edge with a loud code held, the plates
+# must hand their charge to the summing node no faster than the feedback chopper
+# moves the gain capacitor's far plate, or the node is thrown about 1.2 V for a
+# moment and its junctions conduct. A weak inverter on the P plate and a poly
+# resistor in front of the N plate give edges of about 0.5 ns at ff, 85 C, where the
+# chopper switches fastest.
+set coarse_buffer_n {1 0.15}
+set coarse_buffer_p {2.4 0.15}
+set coarse_driver_n {0.6 0.15}
+set coarse_driver_p {1.4 0.15}
+set coarse_resistor 5
 set fine_buffer_n {0.42 0.15}
 set fine_buffer_p {0.84 0.15}
 set fine_driver_n {0.42 0.6}
 set fine_driver_p {0.6 0.6}
+set fine_resistor 40
 
 proc junction {w} {
     set area [format %.4g [expr {$w * 0.29}]]
@@ -57,20 +60,21 @@ proc inverter {prefix in out size_n size_p reason} {
 
 # Write one element with its two plate drivers and its two capacitors
 # The element bits come from registers on the delayed clock, so the element
-# needs no delay stage of its own. Both plates are one driver away from the bit,
-# the P plate's behind a light inverter, so the two plates move together.
+# needs no delay stage of its own. The buffer feeds both plates at once, the N plate
+# through a resistor and the P plate through a weak inverter, so the plates move
+# together.
 proc element {k kind} {
     global coarse_side fine_side coarse_contact fine_contact
-    foreach name {buffer_n buffer_p driver_n driver_p} {
+    foreach name {buffer_n buffer_p driver_n driver_p resistor} {
         global ${kind}_$name
         set $name [set ${kind}_$name]
     }
     set side [set ${kind}_side]
     set contact [set ${kind}_contact]
     set lines [list "* [string totitle $kind] element $k"]
-    lappend lines {*}[inverter XB${k} b$k bitb$k $buffer_n $buffer_p "inverts the bit for the P plate, light so the P plate lags little"]
-    lappend lines {*}[inverter XN${k} b$k platen$k $driver_n $driver_p "plate edge matched to the feedback chopper"]
-    lappend lines {*}[inverter XP${k} bitb$k platep$k $driver_n $driver_p "plate edge matched to the feedback chopper"]
+    lappend lines {*}[inverter XN${k} b$k plate$k $buffer_n $buffer_p "drives the N plate resistor and the P plate driver"]
+    lappend lines "XR$k plate$k platen$k vss sky130_fd_pr__res_high_po W=0.35 L=$resistor \$ with the plate, about the feedback chopper's edge"
+    lappend lines {*}[inverter XP${k} plate$k platep$k $driver_n $driver_p "weak, so the P plate edge matches the N plate's"]
     set reason [expr {$kind eq "coarse" ? "8 Cu with the edge term" : "one Cu"}]
     lappend lines "XCP$k sump platep$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side \$ $reason"
     lappend lines "XCN$k sumn platen$k sky130_fd_pr__cap_mim_m3_1 W=$side L=$side \$ $reason"
