@@ -543,6 +543,40 @@ Comparator input range
    VCM - 0.36 V, so no single-polarity pair covers both at ss_cold. The comparator has
    n and p pairs, with the p-pair currents folded onto the n-pair loads.
 
+Real-number model
+-----------------
+
+Class-D loop transfer without a DC path
+   The filter's transfer from the bridge inputs to its outputs needs an operating
+   point, and two integrators rail open-loop. An inductor from the outputs back to the
+   bridge inputs also closed the common mode, and the operating point settled with
+   every amplifier off; nodesets did not help. Each integrating capacitor in
+   ``benches/model_loop.sp`` now carries 1 MH in series with 10 MOhm across it, and
+   the bench checks that the transfer from the CCCA to the bridge reads R_fb/R_in
+   (1.6000 at every corner).
+
+CCCA staircase drifting with the chopper stopped
+   With the chopper stopped, the summing-node bias element passes DC while a code is
+   held, and at ff_hot it moved the output by 0.32 % of full scale over about 2 us.
+   Each code of ``benches/model_ccca_transfer.sp`` is now followed by idle, and the
+   offset that idle reads is subtracted.
+
+Amplifier bandwidth as printed by opamp_ac
+   ``opamp_ac`` prints the gain times frequency at 1 MHz as its gain-bandwidth; the
+   loaded open-loop gain crosses 0 dB near 101 MHz. The model takes the 1 MHz product
+   for its single pole, which is the figure that sets the integrators' response in
+   the audio band and near the loop's crossover.
+
+Measure with td found an edge before td
+   At ff_hot ``meas ... when ... td=`` returned an edge before td. The model's decks
+   search with from and to instead.
+
+Icarus and the model
+   Icarus 13 reads ``$isunknown`` of a concatenation as 1, so the model tests the
+   logic's outputs for unknowns by reduction XOR. ``$dist_normal`` costs about 6 us a
+   call, as much as the rest of a step, so the CCCA's and R_in's noise, which sit in
+   series at integrator 1's input, share one draw.
+
 CCCA layout
 -----------
 

@@ -30,10 +30,11 @@ the whole-channel decks through ngspice's d_cosim and Icarus Verilog.
 
 ## Results
 
-Every figure below comes from transistors: the blocks' schematics, with the CCCA as
-its schematic devices plus the capacitance extracted from its drawn layout. The
-real-number model does not exist yet, so no figure comes from it. Rows not met or not
-built stand in `signoff/pending`.
+Each figure below says where it comes from. Transistor figures come from the blocks'
+schematics, with the CCCA as its schematic devices plus the capacitance extracted from
+its drawn layout. Model figures come from the real-number model in `model/`, whose
+parameters come from block simulations at the same corner in the same run. Rows not
+met or not built stand in `signoff/pending`.
 
 ### Sign-off rows
 
@@ -93,6 +94,63 @@ at ss_cold, 1.59 at ss_hot and 2.49 at ff_hot.
 The model rows (dynamic range, THD+N, class-D loop phase margin, model agreement),
 the logic's bench and reset test, and the flow's slack and violations have no figure
 yet, because those parts are not built.
+
+### Real-number model
+
+The model in `model/` runs the logic of `rtl/gostrel_logic.sv` at the MCLK step, with
+the CDAC and CCCA, the loop filter's two integrators and zero, the triangle and
+comparators, the bridge and the receiver (100 Ohm in series with 2 mH) written as
+their equations. A sixth-order modulator with 33 levels drives the coarse sub-DAC,
+and a second-order one drives the fine sub-DAC with the coarse modulator's own error,
+so a fine-to-coarse weight error leaks only shaped terms. `model/run_model.py`
+compiles it with Icarus Verilog and prints the dynamic range (A-weighted, 1 kHz, the
+-60 dBFS method), THD+N at -3 dBFS or a held-code level. The spectrum, the
+A-weighting and THD+N are in `measure/audio.py`, and the class-D loop's phase margin
+in `measure/loop_margin.py`, each with its tests.
+
+The `model` bench (`scripts/model_bench.tcl`) simulates the blocks at the corner
+first: the CCCA's static transfer with the chopper stopped at nine codes (fitted as
+k1 c + k2 c^2 + k3 c^3), its settling, the fine-to-coarse weight, the noise of the
+CCCA, the filter resistors and the first amplifier from `.noise` (an estimate, because
+ngspice has no periodic noise analysis), the filter's resistors and capacitors, the
+triangle's amplitude, the comparator and bridge delays, the switch resistance and the
+filter's transfer from the bridge to its outputs. The loop gain is that transfer
+times the PWM gain (VDD over the triangle's peak) and the comparator and bridge delay.
+Each corner takes about 2.5 CPU-minutes of block runs and 4 of model runs.
+
+Read a model figure with what the model leaves out:
+
+- Unit capacitors match exactly, so DEM has nothing to shape. Only the fine-to-coarse
+  ratio departs from ideal.
+- The CCCA is a static cubic transfer with one settling time constant and white
+  output noise. Its offset, chop ripple, charge injection, hold droop and 1/f noise
+  are absent.
+- Noise enters at integrator 1 only: the CCCA, R_in, R_fb and the first amplifier,
+  each white at its density. R2, the second amplifier, the triangle, the comparators,
+  the bias and the logic are silent.
+- The amplifiers have one pole each and no slew or swing limit. The triangle is ideal
+  and locked to the triangle clock, and the comparator and bridge delays are one fixed
+  total with no hysteresis.
+- The clock has no jitter, and the bridge has no dead time or edge rate. Its switches
+  are one resistance.
+- The receiver is 100 Ohm in series with 2 mH and nothing more.
+
+By hand, the ss_hot resistors and amplifier put about 217 nV/rtHz across the output,
+which gives about 91.6 dB at 1.62 V. With the same four densities the model's own
+equations give 202 nV/rtHz (R_in 1.6 x 89, R_fb 113, amplifier 2.6 x 34, CCCA 1.6 x 7)
+and the model measures 211.5 nV/rtHz on a hand-written parameter file
+(`tests/cases/model_ss_hot.txt`), the rest being the modulators' shaped floor near
+20 kHz. The 217 nV/rtHz could not be rebuilt from those four densities; it is about
+80 nV/rtHz larger in quadrature, which the architecture's 215 nV/rtHz for the ss_hot
+resistors alone would explain. At ss_hot the block runs give 104 and 131 nV/rtHz for
+the R_in and R_fb strings and 36.9 nV/rtHz for the amplifier, and the model reads
+90.6 dB.
+
+The `agreement` bench runs the model's held +0.5 FS and its own transistor hold
+(`benches/agreement_hold.sp`, the channel's analog blocks with the codes, chop, hold
+and reset from sources, 13.4 us) at the same corner and prints the difference of the
+two 26-period means. The transistor hold leaves the element rotation out, which moves
+no charge without mismatch.
 
 ### Whole-channel runs
 
@@ -196,13 +254,13 @@ two frames and the level is still moving in its window (see the design notes).
 ![CCCA layout](doc/ccca_layout.png)
 
 `make layout` draws the CCCA with Magic from the kit's device generators
-(`layout/gostrel_ccca.tcl`), 282 x 377 um (106,224 um2). `signoff run signoff/ccca.toml`
-in the local CI run on commit 6b0523d finds it DRC clean in the kit's KLayout deck and
-Magic's full rules, LVS matched (228 devices, 11 ports), with 4.6 pF of extracted wiring
+(`layout/gostrel_ccca.tcl`), 281.69 x 383.97 um (108,196 um2). `signoff run
+signoff/ccca.toml` on the netlists of commit 09fd79e finds it DRC clean in the kit's
+KLayout deck and Magic's full rules and LVS matched, with 4.70 pF of extracted wiring
 capacitance. Its own row, the closed-loop gain of the block alone with the chopper
-stopped, reads -0.37 % at tt, -0.36 % at ss_cold and -0.28 % at ff_hot on the extracted
-layout. The planted layout fault, a missing via on one C_GAIN top-plate strap, is caught
-by LVS.
+stopped, reads -0.37 % at tt, -0.36 % at ss_cold and -0.28 % at ff_hot on the
+extracted layout. The planted layout fault, a missing via on one C_GAIN top-plate
+strap, is caught by LVS.
 
 The channel's benches simulate the CCCA's schematic devices with every capacitor of
 Magic's extraction added (`make ccca-extracted`), because Magic renumbers the devices
@@ -212,12 +270,14 @@ and splits them into fingers, and four benches probe or shift a CCCA device by n
 
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the
 project. The missing via on one C_GAIN top-plate strap (`signoff/ccca.toml`) is caught
-by LVS in the local CI run. The start-up device of the bias wired to the buffered
-power-down line (`signoff/gostrel.toml`) makes `bias_startup` read 30 us at tt,
-ss_cold and ss_hot and 6.5 us at ff_hot; it was checked with a scratch configuration
-that holds only that row, because the local CI run before it still planted a CCCA
-slip that the drawn CCCA refused (see the design notes). The fault that moves a model
-figure and the logic fault wait for the model and the logic bench.
+by LVS. The start-up device of the bias wired to the buffered power-down line makes
+`bias_startup` read 30 us at tt, ss_cold and ss_hot and 6.5 us at ff_hot. The loop
+filter's feedforward capacitor drawn with two units a side instead of seven moves the
+filter zero from about 240 kHz to 830 kHz, and the model's class-D loop phase margin
+falls to 22.4, 25.3, 25.7 and 19.1 deg at tt, ss_cold, ss_hot and ff_hot against the
+45 deg row (`signoff sim` on a patched copy of the netlists before the CDAC and
+reservoir changes, which the loop margin does not depend on). The logic fault waits for the logic
+bench.
 
 ### Blocks at tt
 
