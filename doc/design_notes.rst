@@ -102,6 +102,17 @@ Full scale clips after a step from -FS
    with 3.35 % FS of drift in its last frame (commit 66c21da, tt). A step of 2.125 FS
    is no audio signal, so ``make full-scale`` now holds code 1.125 after +FS.
 
+Full-scale staircase lost to a co-simulation time reversal
+   ``make full-scale`` now starts with ``benches/full_scale.sp``, eight levels from
+   -FS to +FS in steps of a quarter of full scale in one 94.2 us run. Its first run at
+   tt (netlists of commit fb5121b, with the earlier plate drivers) stopped at 75.3 us,
+   in the seventh level, after 107 CPU-minutes: ngspice 45 rejected a time step after
+   Icarus had already advanced, and d_cosim stopped with "time reversal in Icarus
+   Shim VPI" (XSPICE 45 ps behind the co-simulation). ngspice writes the record only
+   at the end, so nothing of the first six levels was kept. The run was not repeated,
+   because it needs about two CPU-hours. A deck that writes each level's window as it
+   passes, or levels split over shorter runs, would keep what a late failure leaves.
+
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
    code from ``v(vdd)``, but did not save that node, so the code vectors were empty.

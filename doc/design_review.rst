@@ -307,3 +307,17 @@ devices with the capacitance extracted from its drawn layout.
        ``ccca_leakage_offset`` (within 25 mV) and ``ccca_tail_margin``.
      - ``ccca_offset`` at every corner; the walk benches and the whole channel run
        without the wells (pending ``well_diodes_channel``)
+   * - Case 20: the channel's static transfer bends (-0.49 % of the level at
+       +0.5 FS, -0.74 % at +FS), and a model without that curvature would report a
+       THD+N the transistors cannot reach.
+     - serious
+     - The model bench fits the CCCA's own static transfer at nine codes from a
+       block run at every corner and hands its cubic to the model. The CCCA alone is
+       linear within 0.04 % of full scale after its gain (-0.43 % of full scale at
+       +FS at tt), so the extra compression of the channel at full scale comes after
+       the CCCA. The model shows the same: its third harmonic at -3 dBFS is -79 dB
+       at tt, where the CCCA's cubic gives about -86 dB, and the rest of the odd
+       series comes from its class-D loop and PWM.
+     - ``model`` at every corner (the CCCA's levels printed, ``thdn_db``), pending
+       ``thd_n_stretch``; ``make full-scale`` stopped at 75.3 us in ngspice's
+       co-simulation and stands on the pending list (``full_scale_record``)
