@@ -314,8 +314,9 @@ devices with the capacitance extracted from its drawn layout.
      - The model bench fits the CCCA's own static transfer at nine codes from a
        block run at every corner and hands its cubic to the model. The CCCA alone is
        linear within 0.04 % of full scale after its gain (-0.43 % of full scale at
-       +FS at tt), so the extra compression of the channel at full scale comes after
-       the CCCA. The model shows the same: its third harmonic at -3 dBFS is -79 dB
+       +FS at tt). On the channel records at hand (``function`` on 6b0523d, the
+       older full-scale run on e24af34) the extra compression at full scale then
+       comes after the CCCA. The model shows the same: its third harmonic at -3 dBFS is -79 dB
        at tt, where the CCCA's cubic gives about -86 dB, and the rest of the odd
        series comes from its class-D loop and PWM.
      - ``model`` at every corner (the CCCA's levels printed, ``thdn_db``), pending
