@@ -236,8 +236,12 @@ the pending list.
 
 ### Full scale
 
-`make full-scale` runs the staircase deck with the levels -FS (m_c 0), +FS (m_c 32)
-and code 1.125 (m_c 32, m_f 32), the largest code the logic passes. On commit e24af34
+`make full-scale` first runs `benches/full_scale.sp`, eight levels from -FS to +FS in
+quarter steps in one 94.2 us run, and then the staircase deck with -FS (m_c 0), +FS
+(m_c 32) and code 1.125 (m_c 32, m_f 32), the largest code the logic passes. The
+eight-level run at tt on commit fb5121b stopped at 75.3 us after 107 CPU-minutes,
+when ngspice 45's co-simulation with Icarus reported a time reversal, and it wrote no
+record; it stands on the pending list. The second part was last run on commit e24af34
 at tt (27.7 CPU-minutes for 42.1 us):
 
 | Level | Expected | Window mean | Error | Moved in the last frame |
@@ -247,7 +251,10 @@ at tt (27.7 CPU-minutes for 42.1 us):
 | code 1.125 | 1620.0 mV | 1604.9 mV | -1.05 % FS | -0.148 % FS |
 
 Code 1.125 follows +FS. Stepped straight from -FS, the bridge clips at 100 % duty for
-two frames and the level is still moving in its window (see the design notes).
+two frames and the level is still moving in its window (see the design notes). The
+CCCA's own levels at nine codes come from the `model` bench at every corner: at tt
+they read -0.43 % FS at +FS and +0.41 % FS at -FS, linear within 0.04 % FS after that
+gain.
 
 ### Drawn CCCA
 
