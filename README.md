@@ -38,62 +38,81 @@ met or not built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from a local run of `.ci/run` on a clean clone of commit 6b0523d
-(the walk row from the run on 8d4e82c, whose bench holds eight chop periods) with an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated
-in every whole-channel run. It ended SIGNOFF OPEN with exit 0. Own rows are the
-project's, not the specification's.
+The figures come from a local run of `.ci/run` on a clean clone of commit 8293431 with
+an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated in every
+whole-channel run. It ended SIGNOFF FAIL, because the CCCA's DC feedback row failed
+at ss_cold before it stood on the pending list; the commit after it lists that row,
+and every other failure was listed. Own rows are the project's, not the
+specification's. Model rows come from the real-number model on block runs at the
+corner; every other row comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| function_typical, worst level error | at most 2 % FS | 0.24 % | | | | met |
-| function, worst level error | at most 2 % FS | 0.24 % | 0.51 % | 0.46 % | 0.33 % | met |
-| gain at +0.5 FS | within 2 % | -0.49 % | -0.72 % | -0.61 % | -0.29 % | met |
+| dynamic range, A-weighted (model) | at least 88 dB | 92.84 | 92.20 | 90.62 | 92.97 | met |
+| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -76.39 | -77.57 | -76.36 | -76.45 | not met |
+| class-D loop phase margin (model) | at least 45 deg | 60.8 | 63.5 | 62.3 | 56.8 | met |
+| model against its transistor hold at +0.5 FS | within 1 % | -0.01 % | +0.66 % | +0.20 % | -0.20 % | met |
+| function_typical, worst level error | at most 2 % FS | 0.30 % | | | | met |
+| function, worst level error | at most 2 % FS | 0.30 % | 0.60 % | 0.57 % | 0.26 % | met |
+| gain at +0.5 FS | within 2 % | -0.59 % | -0.94 % | -0.77 % | -0.47 % | met |
 | wake-up at idle | at most 30 us | 0 us | 0 us | 0 us | 0 us | met |
-| pop during wake-up | at most 20 mV | 0.10 mV | 0.00 mV | 0.00 mV | 0.00 mV | met |
-| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 12.0, 0, 11.6 us; 0.024, 0.004, 0.015 mV | | | | met |
-| supply current at idle | at most 2.4 mA | 1.69 mA analog | | | | open: the logic's share from the flow is missing |
-| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 14.3 | 13.1 | 17.6 | 17.6 | met |
-| CCCA settling after the dead-band | at most 250 ns | 33.9 ns | 40.6 ns | 38.4 ns | 32.0 ns | met |
-| CCCA phase margin | at least 60 deg | 77.2 | 70.9 | 74.3 | 78.9 | met |
-| CCCA common-mode phase margin | at least 45 deg | 66.5 | 69.1 | 70.7 | 66.6 | met |
+| pop during wake-up | at most 20 mV | 0.00 mV | 0.03 mV | 0.08 mV | 0.13 mV | met |
+| wake-up and pop, three mismatch samples at tt | 30 us, 20 mV | 0, 11.0, 0 us; 0.29, 0.19, 0.03 mV | | | | met |
+| supply current at idle | at most 2.4 mA | 1.67 mA analog | | | | open: the logic's share from the flow is missing |
+| CCCA noise referred to the DAC, at 384 kHz (estimate) | at most 20 nV/rtHz | 14.5 | 13.3 | 17.8 | 17.7 | met |
+| CCCA settling after the dead-band | at most 250 ns | 48.9 ns | 57.8 ns | 54.1 ns | 40.1 ns | met |
+| CCCA phase margin, worse hold state | at least 60 deg | 77.4 | 70.8 | 74.4 | 78.4 | met |
+| CCCA common-mode phase margin, worse hold state | at least 45 deg | 64.0 | 67.1 | 68.8 | 63.9 | met |
 | loop filter amplifier phase margin | at least 60 deg | 77.9 | 68.7 | 80.4 | 74.5 | met |
 | loop filter common-mode phase margin | at least 45 deg | 83.2 | 85.9 | 81.6 | 78.8 | met |
 | bias start-up | at most 5 us | 0.57 us | 0.70 us | 0.71 us | 0.52 us | met |
-| power-down current (stretch, ff_hot) | at most 1 uA | | | | 147 uA | not met |
-| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 5.91 mV | 4.93 mV | 4.90 mV | met |
+| power-down current (stretch, ff_hot) | at most 1 uA | | | | 113 uA | not met |
+| CCCA DC feedback, raw offset for 5 mV (own) | within 50 mV | 4.94 mV | 1000 (check tripped) | 4.92 mV | 4.90 mV | not met at ss_cold |
+| summing-node common mode from leakage, wells in (own) | within 25 mV | -0.06 mV | -7.1 mV | -22.6 mV | -0.15 mV | met |
+| input pair tail vds - vdsat, wells in (own) | at least 0 | 179 mV | 54 mV | 70 mV | 314 mV | met |
+| summing nodes inside the rails, full scale held (own) | at least 0 | 119 mV | 96 mV | 88 mV | 108 mV | met |
 | comparator delay at full scale, rise and fall (own) | at most 8 ns | 2.05, 1.51 ns | 2.52, 2.52 ns | 2.43, 2.02 ns | 1.95, 1.01 ns | met |
-| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.44 to 1.73 ns | 2.22 to 2.56 ns | 2.42 to 2.80 ns | 1.20 to 1.45 ns | met |
-| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.21 mV | | met |
+| element and chopper edges after the hold opens (own) | 1 to 3 ns | 1.37 to 1.66 ns | 2.05 to 2.57 ns | 2.21 to 2.79 ns | 1.16 to 1.36 ns | met |
+| summing-node drift over 20 frames of full scale, walk accelerated (own) | within 10 mV | | | 0.34 mV | | met |
 | input pair tail vds - vdsat in that run (own) | at least 0 | | | 85.5 mV | | met |
-| summing-node common mode where the charge per chop period balances (own) | within 10 mV | -2.68 mV | -2.89 mV | -4.18 mV | -1.76 mV | met |
+| summing-node common mode where the charge per chop period balances (own) | within 10 mV | -2.46 mV | -4.17 mV | -3.91 mV | -1.31 mV | met |
 | output stage vds - vdsat with code 1.125 held (own) | at least 0 | 41.1 mV | 46.0 mV | 30.9 mV | 28.9 mV | met |
 
 The CCCA rows, the walk rows and the CCCA inside every whole-channel run use the
 CCCA's schematic devices with the capacitance extracted from its drawn layout. The
-other blocks are schematics.
+other blocks are schematics. The two rows marked "wells in" come from `ccca_offset`,
+the only bench that reads the bias element's well diodes (see the pending list).
 
-The walk row comes from `ccca_charge`, which holds full scale for eight chop periods
-and finds the summing-node common mode where the net charge per chop period through
-the reset switches and the bias element crosses zero. The element's replicas are sped
-up by a threshold shift so that they settle within the run, and their charge is scaled
-back by the speed-up; a replica at the kit's threshold matches the element's own charge
-within 1.7 %. The four-stage element across each gain capacitor replaced a
-back-to-back pair that walked 192 mV at ff_hot; the design notes hold the mechanism
-and both attempts.
+At ss_cold the stopped-chopper operating point of `ccca_offset` leaves the summing
+nodes 4.84 mV from the raw outputs against the bench's 1 mV check, so the DC feedback
+row prints 1000. The bias element conducts about 6e-15 S there, and the operating
+point does not resolve its inner nodes, as in most ss_cold mismatch samples. It read
+0.08 mV on the same CCCA before the CDAC and chop-buffer change, and it stands on the
+pending list.
+
+The summing-node kick row comes from `ccca_settle`, which holds full scale for three
+chop edges after a full-scale step; the excursion is 785, 739, 725 and 855 mV at tt,
+ss_cold, ss_hot and ff_hot, against 1182 mV at ff_hot before the plate drivers were
+slowed. The walk row comes from `ccca_charge`, which holds full scale for eight chop
+periods and finds the summing-node common mode where the net charge per chop period
+through the reset switches and the bias element crosses zero; the element's replicas
+are sped up by a threshold shift and their charge is scaled back by the speed-up.
 
 Under mismatch the wake-up is the unmute at 10.46 us plus the loop's settling onto
-the sample's offset (final values of -3.8, -0.6 and -2.6 mV); the second sample never
-leaves the 2 mV band. The wake-up at the corners reads 0 us because the 26-period
-mean of the idle output stays within 2 mV of its final value from the release on.
-The bench fails unless reset falls (10.46 us after the release at every corner) and
-the bridge runs in the last window (26 rising edges of OUTP, common mode 0.48 to 0.50
-of the supply). Every settled staircase window moved by at most 0.11 % of full scale
-against the window one frame earlier. The idle analog current is 1.69 mA at tt, 1.23
-at ss_cold, 1.59 at ss_hot and 2.49 at ff_hot.
+the sample's offset (final values of 0.88, 0.67 and 1.01 mV); two samples never leave
+the 2 mV band. The wake-up at the corners reads 0 us because the 26-period mean of
+the idle output stays within 2 mV of its final value from the release on. The bench
+fails unless reset falls (10.46 us after the release at every corner) and the bridge
+runs in the last window (26 rising edges of OUTP, common mode 0.49 to 0.50 of the
+supply). Every settled staircase window moved by at most 0.08 % of full scale against
+the window one frame earlier. The idle analog current is 1.67 mA at tt, 1.21 at
+ss_cold, 1.58 at ss_hot and 2.43 at ff_hot.
 
-The model rows (dynamic range, THD+N, class-D loop phase margin, model agreement),
-the logic's bench and reset test, and the flow's slack and violations have no figure
-yet, because those parts are not built.
+The gain at +0.5 FS moved by -0.1 to -0.2 % against the run before the kick repair
+(-0.49, -0.72, -0.61 and -0.29 %), with the larger reservoirs and the slower plates;
+which of the two moved it was not run apart. The logic's bench and reset test and
+the flow's slack and violations have no figure yet, because those parts are not
+built.
 
 ### Real-number model
 
