@@ -174,40 +174,34 @@ no charge without mismatch.
 ### Whole-channel runs
 
 The register clock delay (`gostrel_clock`) replaced a slow stage in each of the 64
-CDAC elements, which left 256 element-driver MOSFETs of the first cut's 512. A fast
-falling edge in that delay cut the Newton iterations of a 1 us slice by a fifth. The
-decks add KLU, loose truncation and convergence tolerances and a 5 ns step cap
-(`benches/channel_speed.inc`), and each prints its CPU time as `cpu_minutes`. Device
-bypass would save about a third more, but it loses charge on the CCCA's floating
-summing nodes, and the idle output then grows a chop-rate oscillation (see the
-design notes).
+CDAC elements. The decks add KLU, loose truncation and convergence tolerances and a
+5 ns step cap (`benches/channel_speed.inc`), and each prints its CPU time as
+`cpu_minutes`. Device bypass would save about a third more, but it loses charge on the
+CCCA's floating summing nodes (see the design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 30.3 | 33.0 | 31.1 | 29.4 |
-| `wake` | 36.2 us | 25.4 | 27.5 | 25.3 | 24.5 |
+| `function` | 42.1 us | 41.0 | 40.1 | 38.5 | 36.3 |
+| `wake` | 36.2 us | 34.4 | 33.6 | 32.2 | 30.9 |
 
-The CPU-minutes above are from a local CI run on commit 8d4e82c (a clean clone, empty
-HOME), with twelve sign-off runs sharing the eight cores. That is 27 to 31 CPU-minutes
-per 40 us, against the architecture's budget of 15, and stands on the pending list.
-The three mismatch samples of `wake` took 25.7 to 26.4 CPU-minutes each. The CI run
-ended SIGNOFF OPEN with exit 0 and took 48 min 38 s, against the aim of 45 minutes.
-Its figures are those of the table above; only the walk row moved, because its
-bench now holds eight chop periods (-2.68, -2.89, -4.18 and -1.76 mV). Before the
-four-stage bias element (commit 2472f04) `function` took 30.4 CPU-minutes at tt and
-`wake` 25.8, about the same. A run on ea3986e read 5 to 9 % more (function 32.6 at tt,
-50 min 47 s) on the same netlists, which is how far one CI run's times can move from
-the next; the run on 6b0523d, which shared the machine with the mismatch and
-crossed-corner sweeps, took 62 min 47 s.
+The CPU-minutes above are from the local CI run on commit 8293431 (a clean clone,
+empty HOME), with twelve sign-off runs sharing the eight cores and, for its first 50
+minutes, one more whole-channel run of the session beside them. The three mismatch
+samples of `wake` took 31.3 to 33.6 CPU-minutes each. The run took 81 min 54 s. The
+previous CI run (commit 8d4e82c) read 30.3, 33.0, 31.1 and 29.4 for `function` and
+25.4, 27.5, 25.3 and 24.5 for `wake`, and took 48 min 38 s. The whole-channel runs
+grew by 24 to 35 %, with the kick repair's slower plate edges, the resistor in front
+of each N plate and the larger reservoirs; how that splits between them was not run
+apart. An earlier form of the repair with an extra inverter in each element
+measured 47.7 CPU-minutes for `function` at tt against 39.2 before it (two runs of
+this session, neither alone on the machine). The model, its fault at four corners and
+the agreement bench add about 70 CPU-minutes. The budget of 15 CPU-minutes per 40 us
+and the CI aim stand on the pending list.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
 the settled 26-period window reads 716.53 mV with the options and 716.14 mV at the
-defaults, 0.39 mV or 0.027 % of full scale apart. The options' run took 14.6
-CPU-minutes and the reference 62.8. The peak summing-node excursion, which no row
-uses, reads 674 mV with the options and 950 mV at the defaults: the 5 ns step cap
-steps over the top of the chop-edge kick, so `ccca_settle`, with its 0.1 ns steps,
-is the bench for that figure.
+defaults, 0.39 mV or 0.027 % of full scale apart.
 
 ### Block mismatch
 
