@@ -340,9 +340,10 @@ and reports how long it took.
 |---|---|
 | `spice/` | one subcircuit a file: leaf cells, the filter, the triangle and the channel top |
 | `rtl/` | the channel logic and its co-simulation wrapper |
+| `model/` | the real-number channel model, its two modulators and its runner |
 | `benches/` | ngspice decks, one a bench |
-| `measure/` | the wake-up, pop and staircase measurements in Python |
-| `scripts/` | `gen_cdac.tcl` writes `spice/gostrel_cdac.spice`; the CCCA's extracted netlist, deck variants and the block sweeps |
+| `measure/` | the wake-up, pop, staircase, spectrum and loop-margin measurements in Python |
+| `scripts/` | `gen_cdac.tcl` writes `spice/gostrel_cdac.spice`; the model bench, the CCCA's extracted netlist, deck variants and the block sweeps |
 | `layout/` | the CCCA's Magic script and its plot |
 | `signoff/` | the sign-off configuration, the copied locked limits and the pending list |
 | `tests/` | tests of the measurements, hand-made records in `tests/cases/`, planted faults in `tests/faults/` |
