@@ -82,7 +82,7 @@ demo: all
 # Code 1.125 follows +FS, because a step from -FS clips the bridge for two frames.
 full-scale: all
 	tclsh scripts/variant.tcl full_scale benches/full_scale.sp \
-	    "python3 measure/function_post.py --record-name full_scale.txt --gain-level none" tt
+	    "python3 measure/function_post.py --record-name full_scale.txt --gain-level none --ccca" tt
 	tclsh scripts/variant.tcl function_full_scale benches/function.sp \
 	    "python3 measure/function_post.py --gain-level none" tt \
 	    level1_coarse=0 level2_coarse=32 level3_coarse=32 level3_fine=32

@@ -133,11 +133,12 @@ Rreceiver outp receiver 100
 Lreceiver receiver outn 2m
 
 .control
-save vdd outp outn frame xchannel.reset xchannel.sump xchannel.sumn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
+save vdd outp outn frame xchannel.reset xchannel.sump xchannel.sumn xchannel.ccp xchannel.ccn pd c5 c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0
 tran 5n 94.2u uic
 let vout = v(outp) - v(outn)
 let sump = v(xchannel.sump)
 let sumn = v(xchannel.sumn)
+let vccca = v(xchannel.ccp) - v(xchannel.ccn)
 let half = 0.5 * v(vdd)
 let mc = 32*(v(c5) gt half) + 16*(v(c4) gt half) + 8*(v(c3) gt half) + 4*(v(c2) gt half) + 2*(v(c1) gt half) + (v(c0) gt half)
 let mf = 32*(v(f5) gt half) + 16*(v(f4) gt half) + 8*(v(f3) gt half) + 4*(v(f2) gt half) + 2*(v(f1) gt half) + (v(f0) gt half)
@@ -146,7 +147,7 @@ let reset = v(xchannel.reset)
 let frame = v(frame)
 set wr_singlescale
 set wr_vecnames
-wrdata full_scale.txt vout sump sumn mc mf pd reset frame
+wrdata full_scale.txt vout sump sumn mc mf pd reset frame vccca
 
 * Report the simulator's CPU time
 shell sh $ROOT/measure/cpu_time.sh

@@ -12,6 +12,7 @@ from gostrel_measure import (FULL_SCALE, WINDOW_S, RecordError, code_arrival, cr
 
 FRAME_S = 65 / 49.92e6
 SETTLE_MIN_S = 4e-6
+CCCA_GAIN = 1 / 1.6
 
 
 def main():
@@ -21,6 +22,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--gain-level", default="24,16",
                         help="m_c,m_f of the held-code gain level, or none for a record without it")
+    parser.add_argument("--ccca", action="store_true",
+                        help="also give each level's CCCA output window mean, from the record's vccca column")
     options = parser.parse_args()
     gain_level = None if options.gain_level == "none" else tuple(int(word) for word in options.gain_level.split(","))
     if options.vdd is None:
@@ -29,7 +32,8 @@ def main():
 
     # Read the record
     print(f"function: reading {options.record}", file=sys.stderr)
-    record = read_record(options.record, ["vout", "sump", "sumn", "mc", "mf", "pd", "reset", "frame"])
+    columns = ["vout", "sump", "sumn", "mc", "mf", "pd", "reset", "frame"] + (["vccca"] if options.ccca else [])
+    record = read_record(options.record, columns)
     time, vout = record["time"], record["vout"]
     start = release_time(time, record["pd"], options.vdd)
     reset_fall = reset_release(time, record["reset"], options.vdd, start)
@@ -60,6 +64,12 @@ def main():
               f"{(end - WINDOW_S) * 1e6:.2f} to {end * 1e6:.2f} us, mean {mean * 1e3:.2f} mV, expected "
               f"{expected * 1e3:.2f} mV, error {error:+.3f}% FS, moved {drift:+.3f}% FS in the last frame",
               file=sys.stderr)
+        if options.ccca:
+            ccca = window_mean(time, record["vccca"], end)
+            ccca_error = (ccca - expected * CCCA_GAIN) / (full_scale * CCCA_GAIN) * 100
+            print(f"ccca_level_{coarse}_{fine}_mv = {ccca * 1e3:.3f}")
+            print(f"function: level m_c {coarse} m_f {fine} CCCA output mean {ccca * 1e3:.2f} mV, expected "
+                  f"{expected * CCCA_GAIN * 1e3:.2f} mV, error {ccca_error:+.3f}% of its full scale", file=sys.stderr)
         worst = max(worst, abs(error))
         worst_drift = max(worst_drift, abs(drift))
         if (coarse, fine) == gain_level and gain_error is None:

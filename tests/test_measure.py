@@ -355,6 +355,22 @@ def test_function_post_needs_the_gain_level(tmp_path):
     assert found["error_pct"] == pytest.approx(0.63 / 1.44 * 100 - 43.75, abs=0.01)
 
 
+def test_function_post_gives_the_ccca_levels(tmp_path):
+    record = staircase_record([(0, 24, 16), (21.2e-6, 16, 16), (31.6e-6, 8, 24)], [0.72, 0.0, -0.63])
+    record["vccca"] = record["vout"] / 1.6
+    record["vccca"][record["vout"] > 0.5] = 0.45 * 0.99
+    path = tmp_path / "function.txt"
+    write_record(path, record)
+    found = figures(run_post("function_post.py", str(path), extra=("--ccca",)).stdout)
+    assert found["ccca_level_24_16_mv"] == pytest.approx(445.5, abs=0.01)
+    assert found["ccca_level_8_24_mv"] == pytest.approx(-393.75, abs=0.01)
+    del record["vccca"]
+    write_record(path, record)
+    result = run_post("function_post.py", str(path), extra=("--ccca",))
+    assert result.returncode != 0
+    assert "vccca" in result.stderr
+
+
 # Frame and code arrival
 
 def test_crossings_interpolate_both_directions():
