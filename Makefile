@@ -60,9 +60,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Sign-off, every configuration in signoff/
-# Start half again as many runs as there are cores, so the eleven whole-channel runs
-# share the machine at once instead of leaving three for a second wave.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 3 / 2 )))
+# Start twice as many runs as there are cores. Sign-off starts the benches in the order
+# of their rows, and with half again as many the three mismatch samples of wake
+# waited 23 minutes behind the block benches and then ran alone at the end.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 2 )))
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -95,6 +95,39 @@ Whole channel still over its CPU budget
    5 to 9 % more (50 min 47 s), so one CI run's times move by that much from the
    next.
 
+   ``rusage all`` on the first 16 us of ``function`` at tt (commit 53d0c71) counted
+   26,720 accepted time points, about 33 for each 20 ns MCLK cycle, 5.7 Newton
+   iterations a point, and 78 % of the time in device evaluation. ngspice puts a
+   breakpoint on each of the MCLK pulse's four corners and restarts its step small
+   after each one. Two more attempts were made on that 16 us slice (the first five
+   rows below ran six at a time, the last beside two other runs):
+
+   ========================================  ===========  ==========  ============
+   Variant                                   Iterations   Points      CPU-minutes
+   ========================================  ===========  ==========  ============
+   decks' options (trtol 40, reltol 2e-3)    151,302      26,720      13.7
+   reltol 4e-3                               133,109      23,911      12.0
+   trtol and xtrtol 100                      132,775      23,373      11.9
+   both                                      126,292      22,294      11.4
+   method=gear                               153,171      27,669      14.1
+   MCLK from a tanh-shaped B source          85,857       10,558      7.2
+   ========================================  ===========  ==========  ============
+
+   The B source (VDD/2 (1 + tanh(7 sin 2 pi f t)), 1.0 ns from 10 to 90 %) sets no
+   breakpoints, and the whole ``function`` deck at tt took 19.2 CPU-minutes, where
+   the last CI run had taken 41.0 (the iteration counts above do not depend on the
+   machine's load, the minutes do). It was dropped. Without breakpoints at the edges,
+   ngspice rejects steps after d_cosim has already moved Icarus on, and ``wake``
+   printed "time reversal in Icarus Shim VPI" 3 to 11 times a run at tt and in the
+   mismatch samples, which fails the run. The window means also moved: the held
+   +0.5 FS (``hold``) read 715.94 mV at the decks' options and 713.50 mV with trtol
+   10, where it had moved 0.37 % of full scale in its last frame, against 715.63 mV
+   and 0.004 % with the pulse. A breakpoint 1.1 ns ahead of each edge still left one
+   or two reversals in the mismatch samples. With the pulse, trtol 100 and reltol
+   4e-3 cut the held +0.5 FS from 18.3 to 16.0 CPU-minutes but moved its mean by
+   0.44 mV and its last-frame change from 0.004 to 0.059 % of full scale, and trtol
+   100 alone saved 8 %, so the decks keep their options.
+
 Full scale clips after a step from -FS
    The first full-scale record stepped from -FS straight to code 1.125. The bridge
    then sat at 100 % duty for two frames, the integrators wound up, and the frame
@@ -582,11 +615,59 @@ Measure with td found an edge before td
    At ff_hot ``meas ... when ... td=`` returned an edge before td. The model's decks
    search with from and to instead.
 
-Icarus and the model
-   Icarus 13 reads ``$isunknown`` of a concatenation as 1, so the model tests the
-   logic's outputs for unknowns by reduction XOR. ``$dist_normal`` costs about 6 us a
-   call, as much as the rest of a step, so the CCCA's and R_in's noise, which sit in
-   series at integrator 1's input, share one draw.
+Model run time
+   Under Icarus each 15 ms run of the model took about 2 CPU-minutes, and the model,
+   its fault and the agreement bench added about 70 CPU-minutes to CI. The model is
+   now built with Verilator 5 once per bench run (23 to 27 CPU-seconds), and a 15 ms
+   run takes about 4.5 CPU-seconds with its record of every step (755,201 lines,
+   35 MB). Reading and analysing that record takes another 1.5 to 2.2 CPU-seconds.
+   Verilator has two states, so the logic's outputs cannot be tested for unknowns
+   before the first register clock. The model checks instead that power-down holds the
+   logic in reset from the first step.
+
+Noise drawn once
+   The first Verilator build read 108.4 dB of dynamic range at tt, with noise on or
+   off alike. Verilator 5.046 took the seed of ``$dist_normal`` as an output only and
+   made it a local variable that starts at zero in every step, so every step drew the
+   same three samples and the noise became a fixed offset. The build turns that
+   optimisation off (``-fno-localize``), and a test compares the output noise of the
+   tt case with its four densities. Both simulators then draw the same sequence, and
+   dynamic range, tone level and noise at -60 dBFS came out as under Icarus (92.84 dB,
+   -60.025 dBFS and 212.6 nV/rtHz at tt). Unrolled, the loops of the filter's matrix
+   exponential wrote 4 MB of C++ and doubled the build time, so they are left rolled,
+   which leaves the records unchanged bit for bit.
+
+THD+N and the record's window phase
+   Under Icarus the model took one more step at time zero, because MCLK's change from
+   unknown to 0 counted as a falling edge. The record then held the output averaged
+   over each triangle period, and that step moved the averaging windows against the
+   triangle. THD+N at -3 dBFS at tt went from -76.39 dB under Icarus to -82.07 dB under
+   Verilator, with the same noise and the same dynamic range. A mean over each period,
+   taken at the triangle rate, folds the PWM's sidebands onto the audio harmonics by an
+   amount that depends on where the windows fall, and the ten phases of one run read
+   -76.2 to -83.4 dB.
+
+   The record now holds the output's mean over every MCLK step, and the spectrum,
+   A-weighting and band are taken at 49.92 MHz with the same 76.2 Hz bins and the same
+   2 ms discarded. At tt THD+N reads -84.22 dB, with the third harmonic at -86.5 dB and
+   the others at -97.8 dB or below, and at ss_cold, ss_hot and ff_hot it reads -87.40,
+   -81.79 and -84.88 dB. Period means on the same parameter files read -82.07, -81.55,
+   -79.06 and -82.58 dB at the four corners. Moving the power-down release by one to
+   nine steps or the analysed window by three or seven steps changed neither THD+N nor
+   the dynamic range by more than 0.01 dB at tt, and moving the comparator delay by
+   -0.1 to +0.75 of a step changed THD+N by at most 0.03 dB. The held-code window means
+   moved by less than 1e-8 % of full scale. A test of naturally sampled PWM with a
+   -80 dB third harmonic reads -80.00 dB from step means at every carrier phase it
+   tries, and -67.8 dB from period means at some of them.
+
+   Step means still fold what lies near multiples of 49.92 MHz. On open-loop PWM whose
+   triangle vertices fall inside a step, they read about -91 dB for a pure tone at
+   -3 dBFS. A trial build that also recorded each step's first moment, and so gave the
+   output through a triangular window two steps wide that hardly folds at all, read
+   -83.3 to -84.1 dB at tt as the comparator delay moved. The model's loop filter
+   integrates the bridge output's step mean, so the loop corrects the step means,
+   aliases included, and the windowed output shows the error of the model's own step
+   instead. The record therefore keeps the step means.
 
 CCCA layout
 -----------

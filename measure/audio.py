@@ -52,6 +52,12 @@ def spectrum(samples, rate):
     return frequency, power
 
 
+def tone_peak(frequency, power, tone_hz):
+    """Bin of the largest power within two bins of tone_hz."""
+    expected = int(round(tone_hz / frequency[1]))
+    return expected - 2 + int(np.argmax(power[expected - 2:expected + 3]))
+
+
 def band_analysis(samples, rate, tone_hz, weighted):
     """Tone power and the power of everything else in 20 Hz to 20 kHz, in V^2.
 
@@ -65,10 +71,7 @@ def band_analysis(samples, rate, tone_hz, weighted):
     if tone_hz - (TONE_HALF_WIDTH + 1) * bin_hz < BAND_LOW_HZ:
         raise RecordError(f"record too short: bins of {bin_hz:.1f} Hz cannot separate the tone")
 
-    # Locate the tone
-    expected = int(round(tone_hz / bin_hz))
-    near = slice(expected - 2, expected + 3)
-    peak = expected - 2 + int(np.argmax(power[near]))
+    peak = tone_peak(frequency, power, tone_hz)
     band = (frequency >= BAND_LOW_HZ) & (frequency <= BAND_HIGH_HZ)
     tone = np.zeros(len(power), dtype=bool)
     tone[peak - TONE_HALF_WIDTH:peak + TONE_HALF_WIDTH + 1] = True
@@ -87,6 +90,21 @@ def thd_n_db(samples, rate, tone_hz, weighted=False):
     """THD+N in dB: everything in 20 Hz to 20 kHz but the tone, against the tone."""
     tone_power, rest_power, _, _ = band_analysis(samples, rate, tone_hz, weighted)
     return 10 * math.log10(rest_power / tone_power)
+
+
+def harmonics_db(samples, rate, tone_hz, orders=range(2, 8)):
+    """Power of each harmonic against the tone, in dB, each over the tone's own width."""
+    frequency, power = spectrum(samples, rate)
+    peak = tone_peak(frequency, power, tone_hz)
+    tone_power = np.sum(power[peak - TONE_HALF_WIDTH:peak + TONE_HALF_WIDTH + 1])
+    levels = []
+    for order in orders:
+        centre = order * peak
+        if frequency[min(centre, len(frequency) - 1)] > BAND_HIGH_HZ:
+            raise RecordError(f"harmonic {order} of {tone_hz:.1f} Hz lies above the band")
+        harmonic_power = np.sum(power[centre - TONE_HALF_WIDTH:centre + TONE_HALF_WIDTH + 1])
+        levels.append(10 * math.log10(harmonic_power / tone_power))
+    return levels
 
 
 def tone_dbfs(samples, rate, tone_hz, vdd):

@@ -1,5 +1,6 @@
 """Gostrel output measurements"""
 
+import io
 import math
 
 import numpy as np
@@ -23,7 +24,7 @@ def read_record(path, columns):
     try:
         with open(path) as stream:
             header = stream.readline().split()
-            rows = [line.split() for line in stream if line.strip()]
+            body = stream.read()
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error}") from None
 
@@ -32,14 +33,15 @@ def read_record(path, columns):
     missing = [name for name in columns if name not in header]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")
-    if len(rows) < 16:
-        raise RecordError(f"{path}: only {len(rows)} rows")
-
+    if not body.strip():
+        raise RecordError(f"{path}: no rows")
     try:
-        table = np.array([[float(word) for word in row] for row in rows])
+        table = np.loadtxt(io.StringIO(body), ndmin=2, comments=None)
     except ValueError as error:
-        raise RecordError(f"{path}: unparsed value ({error})") from None
-    if table.ndim != 2 or table.shape[1] != len(header):
+        raise RecordError(f"{path}: unparsed value or uneven rows ({error})") from None
+    if len(table) < 16:
+        raise RecordError(f"{path}: only {len(table)} rows")
+    if table.shape[1] != len(header):
         raise RecordError(f"{path}: rows do not have {len(header)} columns")
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path}: value that is not finite")

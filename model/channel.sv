@@ -18,7 +18,7 @@ module gostrel_channel_model (
 
     logic [ELEMENTS-1:0] coarse_bits, fine_bits;
     logic                chop, hold, reset, mute, triclk;
-    bit                  unknown, in_reset, muted;
+    bit                  in_reset, muted;
 
     real    vout_mean, ccca_mean, bridge_mean, filter_first, filter_last;
     event   stepped;
@@ -41,15 +41,13 @@ module gostrel_channel_model (
     // Advance the analog part by the MCLK step that began at the last rising edge
     // It runs on the falling edge, where every logic output of the step is settled.
     always @(negedge mclk) begin
-        // Check the logic's outputs
-        // Before the first register clock the logic's outputs are still unknown,
-        // which the analog part takes as reset while power-down is asserted.
-        // Icarus 13 reads $isunknown of a concatenation as 1, so reduce it instead.
-        unknown = (^{coarse_bits, fine_bits, chop, hold, reset, mute, triclk}) === 1'bx;
-        if (unknown && pd !== 1'b1)
-            $fatal(1, "model: unknown logic output at %.3f us, after power-down release", $realtime * 1e-3);
-        in_reset = unknown || reset;
-        muted = unknown || mute;
+        // Check that power-down holds the logic in reset
+        // The simulator has two states, so outputs that would be unknown before the
+        // first register clock read as 0. Power-down must reset the logic at once.
+        if (pd && !(reset && mute))
+            $fatal(1, "model: power-down asserted without reset at %.3f us", $realtime * 1e-3);
+        in_reset = reset;
+        muted = mute;
 
         // CDAC and CCCA
         ccca_mean = ccca.advance(coarse_bits, fine_bits, chop, hold, in_reset);

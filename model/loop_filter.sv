@@ -47,7 +47,7 @@ module gostrel_loop_filter;
 
         // Held white samples with these sigmas have the densities below the step rate
         // The CCCA's output noise and R_in's own noise sit in series at integrator 1's
-        // input, so one draw carries both. Each draw costs as much as the rest of a step.
+        // input, so one draw carries both.
         sigma_in = $sqrt(required("ccca_noise_v") ** 2 + required("rin_noise_v") ** 2)
                    * $sqrt(1.0 / (2.0 * MCLK_S));
         sigma_feedback = required("rfb_noise_v") * $sqrt(1.0 / (2.0 * MCLK_S));

@@ -4,8 +4,10 @@
 import argparse
 import math
 import os
+import resource
 import subprocess
 import sys
+import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "measure"))
@@ -26,12 +28,18 @@ SOURCES = ["model/gostrel_model_pkg.sv", "model/coarse_modulator.sv", "model/fin
            "model/cdac_ccca.sv", "model/loop_filter.sv", "model/pwm.sv", "model/bridge.sv",
            "model/channel.sv", "model/testbench.sv", "rtl/gostrel_logic.sv"]
 INCLUDES = ["model/coarse_ntf.svh"]
+PROGRAM = "gostrel_model"
 
 # Power-down release and held-code run as in the transistor hold deck
 RELEASE_S = 200e-9
 HOLD_STEPS = 1120
 WINDOW_PERIODS = 26
 SETTLE_MIN_S = 4e-6
+
+# Tone levels, the harmonics printed with THD+N, and printed digits
+LEVELS = {"dr": -60.0, "thdn": -3.0}
+HARMONICS = range(2, 8)
+DIGITS = {"tone_dbfs": 3, "noise_nv": 1}
 
 
 class ModelError(RuntimeError):
@@ -76,30 +84,53 @@ def read_parameters(path):
     return values
 
 
-def compile_model(workdir):
-    """Compile the model into workdir unless a build newer than every source is there."""
-    target = os.path.join(workdir, "gostrel_model.vvp")
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def compile_model(build):
+    """Build the model in build unless a program newer than every source is there."""
+    target = os.path.join(build, PROGRAM)
     sources = [os.path.join(ROOT, name) for name in SOURCES + INCLUDES]
     if os.path.exists(target) and os.path.getmtime(target) >= max(os.path.getmtime(s) for s in sources):
         progress(f"reusing {target}")
         return target
     progress(f"compiling the model into {target}")
-    command = ["iverilog", "-g2012", "-Wall", "-I", os.path.join(ROOT, "model"), "-s", "gostrel_model_tb",
-               "-o", target] + [os.path.join(ROOT, name) for name in SOURCES]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise ModelError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    if os.path.exists(target):
+        os.remove(target)
+
+    # Keep every variable static and every loop rolled
+    # Verilator 5.046 takes the seed of $dist_normal as written before it is read and
+    # turns it into a local that starts at 0 in every step, so each step would draw
+    # the same noise. Unrolled, the filter's matrix exponential doubles the build time.
+    command = ["verilator", "--binary", "--timing", "-fno-localize", "--unroll-count", "1",
+               "-I" + os.path.join(ROOT, "model"), "--top-module", "gostrel_model_tb",
+               "-Mdir", build, "-o", PROGRAM] + [os.path.join(ROOT, name) for name in SOURCES]
+    started = children_cpu_s()
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise ModelError(f"cannot run verilator: {error}") from None
+    if result.returncode != 0 or not os.path.exists(target):
+        output = (result.stdout + result.stderr)[-4000:]
+        raise ModelError(f"verilator failed with code {result.returncode}:\n{output}")
+    progress(f"built in {children_cpu_s() - started:.1f} CPU-seconds")
     return target
 
 
 def simulate(program, parameters, settings, noise):
-    """Run vvp and return the name = value lines it printed."""
+    """Run the model and return the name = value lines it printed."""
     arguments = [f"+{name}={value!r}" for name, value in parameters.items()]
     arguments += [f"+{name}={value}" for name, value in settings.items()]
     if not noise:
         arguments.append("+noise_off")
-    process = subprocess.Popen(["vvp", "-n", program] + arguments, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True)
+    started = children_cpu_s()
+    try:
+        process = subprocess.Popen([program, "+verilator+quiet"] + arguments, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise ModelError(f"cannot run {program}: {error}") from None
     figures, done, output = {}, False, []
     for line in process.stdout:
         line = line.rstrip()
@@ -113,7 +144,8 @@ def simulate(program, parameters, settings, noise):
     process.wait()
     if process.returncode != 0 or not done:
         tail = "\n".join(output[-10:])
-        raise ModelError(f"vvp ended with code {process.returncode} before the run was done:\n{tail}")
+        raise ModelError(f"the model ended with code {process.returncode} before the run was done:\n{tail}")
+    progress(f"model run took {children_cpu_s() - started:.1f} CPU-seconds")
     return figures
 
 
@@ -143,15 +175,57 @@ def hold_figures(record, parameters, coarse, fine):
     return mean, earlier
 
 
+def sine_settings(mode, samples, discard_ms):
+    """Model settings for a coherent tone near 1 kHz, and the tone's frequency."""
+    rate = 1 / MCLK_S
+    tone_hz = round(1000 / (rate / samples)) * rate / samples
+    discard = int(math.ceil(discard_ms * 1e-3 * rate))
+    settings = {"release_s": RELEASE_S, "mode": "sine", "amplitude_dbfs": LEVELS[mode], "tone_hz": repr(tone_hz),
+                "stop_s": repr((discard + samples) * MCLK_S)}
+    progress(f"{LEVELS[mode]:.0f} dBFS tone at {tone_hz:.2f} Hz, {samples} samples analysed after {discard} discarded")
+    return settings, tone_hz
+
+
+def tone_figures(record, mode, samples, tone_hz, vdd):
+    """Dynamic range or THD+N of the record's last samples, with the noise floor.
+
+    The record must hold the output's mean over every MCLK step.
+    """
+    rate, output = audio.read_output(record)
+    if abs(rate * MCLK_S - 1) > 1e-6:
+        raise RecordError(f"{record}: samples at {rate / 1e6:.4f} MHz, not one for every MCLK step")
+    if len(output) < samples:
+        raise RecordError(f"{record}: {len(output)} samples, fewer than the {samples} analysed")
+    output = output[-samples:]
+
+    level = LEVELS[mode]
+    measured_dbfs = audio.tone_dbfs(output, rate, tone_hz, vdd)
+    if abs(measured_dbfs - level) > 1.0:
+        raise ModelError(f"tone at {measured_dbfs:.2f} dBFS, more than 1 dB from the {level:.0f} dBFS asked for")
+    figures = {}
+    if mode == "dr":
+        figures["dr_db"] = audio.dynamic_range_db(output, rate, tone_hz, level)
+    else:
+        figures["thdn_db"] = audio.thd_n_db(output, rate, tone_hz)
+        for order, harmonic in zip(HARMONICS, audio.harmonics_db(output, rate, tone_hz, HARMONICS)):
+            figures[f"h{order}_db"] = harmonic
+    noise_rms, density = audio.noise_floor(output, rate, tone_hz)
+    figures["tone_dbfs"] = measured_dbfs
+    figures["noise_uv"] = noise_rms * 1e6
+    figures["noise_nv"] = density * 1e9
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("params", help="block figures, one name = value a line")
     parser.add_argument("--mode", choices=["dr", "thdn", "hold"], required=True)
-    parser.add_argument("--workdir", required=True)
+    parser.add_argument("--workdir", required=True, help="folder of the run's record")
+    parser.add_argument("--build", help="folder of the compiled model, which runs can share (default: WORKDIR/build)")
     parser.add_argument("--noise", choices=["on", "off"], default="on")
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--samples", type=int, default=65536,
-                        help="analysed samples at the PWM rate (dr, thdn), 65536 is 13.1 ms")
+    parser.add_argument("--samples", type=int, default=655360,
+                        help="analysed samples, one per MCLK step (dr, thdn), 655360 is 13.1 ms")
     parser.add_argument("--discard-ms", type=float, default=2.0, help="start-up left out of the analysis")
     parser.add_argument("--coarse", type=int, default=24, help="held m_c")
     parser.add_argument("--fine", type=int, default=16, help="held m_f")
@@ -159,26 +233,17 @@ def main():
 
     parameters = read_parameters(options.params)
     os.makedirs(options.workdir, exist_ok=True)
-    program = compile_model(options.workdir)
+    program = compile_model(options.build or os.path.join(options.workdir, "build"))
     record = os.path.join(options.workdir, f"model_{options.mode}.txt")
-    settings = {"release_s": RELEASE_S, "record": record, "seed": options.seed}
 
     if options.mode == "hold":
         if not (0 <= options.coarse <= 32 and 0 <= options.fine <= 32):
             raise ModelError("held codes must lie from 0 to 32")
-        settings.update(mode="hold", coarse=options.coarse, fine=options.fine, record_steps=TRIANGLE_STEPS // 2,
-                        stop_s=HOLD_STEPS * MCLK_S)
+        settings = {"release_s": RELEASE_S, "mode": "hold", "coarse": options.coarse, "fine": options.fine,
+                    "stop_s": HOLD_STEPS * MCLK_S}
     else:
-        # Coherent tone near 1 kHz on the PWM-rate record
-        rate = 1 / (TRIANGLE_STEPS * MCLK_S)
-        tone_bin = round(1000 / (rate / options.samples))
-        tone_hz = tone_bin * rate / options.samples
-        discard = int(math.ceil(options.discard_ms * 1e-3 * rate))
-        level = -60.0 if options.mode == "dr" else -3.0
-        settings.update(mode="sine", amplitude_dbfs=level, tone_hz=repr(tone_hz), record_steps=TRIANGLE_STEPS,
-                        stop_s=repr((discard + options.samples) * TRIANGLE_STEPS * MCLK_S))
-        progress(f"{level:.0f} dBFS tone at {tone_hz:.2f} Hz, {options.samples} samples analysed after "
-                 f"{discard} discarded")
+        settings, tone_hz = sine_settings(options.mode, options.samples, options.discard_ms)
+    settings.update(record=record, seed=options.seed)
 
     progress(f"{options.mode} run at {parameters['vdd']} V, {parameters['temp']} C, noise {options.noise}")
     figures = simulate(program, parameters, settings, options.noise == "on")
@@ -190,21 +255,11 @@ def main():
         print(f"hold_earlier_mv = {earlier * 1e3:.3f}")
         print(f"hold_expected_mv = {expected_output(options.coarse, options.fine, parameters['vdd']) * 1e3:.3f}")
     else:
-        rate, vout = audio.read_output(record)
-        if len(vout) < options.samples:
-            raise RecordError(f"{record}: {len(vout)} samples, fewer than the {options.samples} analysed")
-        samples = vout[-options.samples:]
-        measured_dbfs = audio.tone_dbfs(samples, rate, tone_hz, parameters["vdd"])
-        if abs(measured_dbfs - level) > 1.0:
-            raise ModelError(f"tone at {measured_dbfs:.2f} dBFS, more than 1 dB from the {level:.0f} dBFS asked for")
-        if options.mode == "dr":
-            print(f"dr_db = {audio.dynamic_range_db(samples, rate, tone_hz, level):.2f}")
-        else:
-            print(f"thdn_db = {audio.thd_n_db(samples, rate, tone_hz):.2f}")
-        noise_rms, density = audio.noise_floor(samples, rate, tone_hz)
-        print(f"tone_dbfs = {measured_dbfs:.3f}")
-        print(f"noise_uv = {noise_rms * 1e6:.2f}")
-        print(f"noise_nv = {density * 1e9:.1f}")
+        started = time.process_time()
+        results = tone_figures(record, options.mode, options.samples, tone_hz, parameters["vdd"])
+        progress(f"record read and analysed in {time.process_time() - started:.1f} CPU-seconds")
+        for name, value in results.items():
+            print(f"{name} = {value:.{DIGITS.get(name, 2)}f}")
     for name in ("coarse_overloads", "fine_clips", "coarse_residue_peak"):
         if name not in figures:
             raise ModelError(f"the model printed no {name}")

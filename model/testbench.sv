@@ -12,10 +12,9 @@ module gostrel_model_tb;
     logic [5:0] coarse, fine;
     logic       frame;
 
-    real    vdd, temp, stop_s, release_s, amplitude, tone_hz, record_sum;
+    real    vdd, temp, stop_s, release_s, amplitude, tone_hz;
     real    signal, residue, residue_peak;
-    int     record_steps, record_count, report_every;
-    longint frame_index, steps, total_steps;
+    longint frame_index, steps, total_steps, report_every;
     string  mode, record_name;
     integer record_file;
 
@@ -35,7 +34,6 @@ module gostrel_model_tb;
         temp = required("temp");
         stop_s = required("stop_s");
         release_s = required("release_s");
-        record_steps = $rtoi(required("record_steps"));
         if (!$value$plusargs("mode=%s", mode))
             $fatal(1, "model: parameter mode is missing");
         if (!$value$plusargs("record=%s", record_name))
@@ -48,25 +46,24 @@ module gostrel_model_tb;
             fine = 6'($rtoi(required("fine")));
         end else
             $fatal(1, "model: mode %s is neither sine nor hold", mode);
-        if (record_steps < 1)
-            $fatal(1, "model: record_steps must be at least 1");
         total_steps = longint'(stop_s / MCLK_S);
-        report_every = (total_steps / 10 > 0) ? int'(total_steps / 10) : 1;
+        report_every = (total_steps / 10 > 0) ? total_steps / 10 : 1;
 
         // Open the record
         record_file = $fopen(record_name, "w");
         if (record_file == 0)
             $fatal(1, "model: cannot open %s", record_name);
         $fdisplay(record_file, "time vout code");
-        record_sum = 0.0;
-        record_count = 0;
         steps = 0;
         frame_index = 0;
         residue_peak = 0.0;
         $display("model: %s run of %0d MCLK steps (%.3f ms) at %.3f V and %.0f C", mode, total_steps,
                  total_steps * MCLK_S * 1e3, vdd, temp);
 
+        // Waive the warning for a delay that may be zero, because release_s never is
+        /* verilator lint_off ZERODLY */
         #(release_s * 1e9) pd = 1'b0;
+        /* verilator lint_on ZERODLY */
     end
 
     // MCLK and the register clock 2 ns behind it
@@ -92,16 +89,14 @@ module gostrel_model_tb;
             frame_index++;
         end
 
-    // Record the output averaged over whole triangle periods
+    // Record the output's mean over every MCLK step
+    // Means over whole triangle periods, taken at the triangle rate, fold the PWM's
+    // sidebands into the audio band by an amount that depends on where the periods
+    // fall against the triangle. Time carries 13 digits, because the reader checks
+    // the spacing of the steps to a millionth of a step.
     always @(channel.stepped) begin
-        record_sum += channel.vout_mean;
-        record_count++;
         steps++;
-        if (record_count == record_steps) begin
-            $fdisplay(record_file, "%.9e %.9e %.7f", steps * MCLK_S, record_sum / record_steps, channel.ccca.code);
-            record_sum = 0.0;
-            record_count = 0;
-        end
+        $fdisplay(record_file, "%.12e %.9e %.7f", steps * MCLK_S, channel.vout_mean, channel.ccca.code);
         if (steps % report_every == 0) begin
             $display("model: %.3f ms of %.3f ms", steps * MCLK_S * 1e3, total_steps * MCLK_S * 1e3);
             $fflush();

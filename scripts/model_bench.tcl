@@ -327,8 +327,9 @@ proc run_model {params mode names} {
     set runner [file join $root model run_model.py]
     if {![file exists $runner]} { fail "no model runner at $runner" }
     set workdir [file join $directory model_$mode]
+    set build [file join $directory model_build]
     progress "running the model in $mode mode"
-    if {[catch {exec python3 $runner $params --mode $mode --workdir $workdir 2>@ stderr} text]} {
+    if {[catch {exec python3 $runner $params --mode $mode --workdir $workdir --build $build 2>@ stderr} text]} {
         fail "the model failed in $mode mode: $text"
     }
     set result {}

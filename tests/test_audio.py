@@ -77,6 +77,24 @@ def test_thd_n_sees_the_harmonic_alone():
     assert audio.thd_n_db(samples, RATE, TONE_HZ) == pytest.approx(-70.0, abs=0.1)
 
 
+# Harmonics against the tone
+
+def test_harmonics_of_a_known_tone():
+    print("a tone with its third harmonic at -70 dB and its fifth at -85 dB")
+    samples = tone(1.0, TONE_HZ) + tone(10 ** (-70 / 20), 3 * TONE_HZ) + tone(10 ** (-85 / 20), 5 * TONE_HZ)
+    levels = audio.harmonics_db(samples, RATE, TONE_HZ, [3, 5, 2])
+    print(f"H3 {levels[0]:.2f} dB, H5 {levels[1]:.2f} dB, H2 {levels[2]:.2f} dB")
+    assert levels[0] == pytest.approx(-70.0, abs=0.1)
+    assert levels[1] == pytest.approx(-85.0, abs=0.1)
+    assert levels[2] < -150
+
+
+def test_harmonic_above_the_band_fails():
+    print("the twentieth harmonic of a 1 kHz tone")
+    with pytest.raises(RecordError):
+        audio.harmonics_db(tone(1.0, TONE_HZ), RATE, TONE_HZ, [20])
+
+
 # A-weighted noise and the dynamic range
 
 def test_weighting_applies_to_the_rest():

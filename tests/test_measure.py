@@ -183,6 +183,24 @@ def test_missing_column_fails():
         gm.read_record(os.path.join(CASES, "wake_missing_column.txt"), ["vout", "isup", "pd"])
 
 
+def test_short_row_fails(tmp_path):
+    print("a record with one row a value short")
+    rows = [f"{index}e-9 0.1 0.001 1.8" for index in range(20)]
+    rows[12] = "12e-9 0.1 0.001"
+    path = tmp_path / "record.txt"
+    path.write_text("time vout isup pd\n" + "\n".join(rows) + "\n")
+    with pytest.raises(gm.RecordError):
+        gm.read_record(str(path), ["vout", "isup", "pd"])
+
+
+def test_header_alone_fails(tmp_path):
+    print("a record with a header and no rows")
+    path = tmp_path / "record.txt"
+    path.write_text("time vout isup pd\n")
+    with pytest.raises(gm.RecordError):
+        gm.read_record(str(path), ["vout"])
+
+
 # Post scripts end to end
 
 def run_post(script, record, vdd="1.8", extra=()):

@@ -121,11 +121,14 @@ the CDAC and CCCA, the loop filter's two integrators and zero, the triangle and
 comparators, the bridge and the receiver (100 Ohm in series with 2 mH) written as
 their equations. A sixth-order modulator with 33 levels drives the coarse sub-DAC,
 and a second-order one drives the fine sub-DAC with the coarse modulator's own error,
-so a fine-to-coarse weight error leaks only shaped terms. `model/run_model.py`
-compiles it with Icarus Verilog and prints the dynamic range (A-weighted, 1 kHz, the
--60 dBFS method), THD+N at -3 dBFS or a held-code level. The spectrum, the
-A-weighting and THD+N are in `measure/audio.py`, and the class-D loop's phase margin
-in `measure/loop_margin.py`, each with its tests.
+so a fine-to-coarse weight error leaks only shaped terms. `model/run_model.py` builds
+it with Verilator and prints the dynamic range (A-weighted, 1 kHz, the -60 dBFS
+method), THD+N at -3 dBFS or a held-code level. It records the output's mean over
+every MCLK step and takes the spectrum at 49.92 MHz, because means over whole PWM
+periods fold the carrier's sidebands into the band by an amount that depends on where
+the periods fall (see the design notes on the record's window phase). The spectrum,
+the A-weighting, THD+N and the harmonics are in `measure/audio.py`, and the class-D
+loop's phase margin in `measure/loop_margin.py`, each with its tests.
 
 The `model` bench (`scripts/model_bench.tcl`) simulates the blocks at the corner
 first: the CCCA's static transfer with the chopper stopped at nine codes (fitted as
@@ -135,7 +138,8 @@ ngspice has no periodic noise analysis), the filter's resistors and capacitors, 
 triangle's amplitude, the comparator and bridge delays, the switch resistance and the
 filter's transfer from the bridge to its outputs. The loop gain is that transfer
 times the PWM gain (VDD over the triangle's peak) and the comparator and bridge delay.
-Each corner takes about 2.5 CPU-minutes of block runs and 4 of model runs.
+Each corner takes about 2.5 CPU-minutes of block runs and about 40 CPU-seconds to
+build the model once and run it.
 
 Read a model figure with what the model leaves out:
 
