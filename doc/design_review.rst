@@ -322,3 +322,43 @@ devices with the capacitance extracted from its drawn layout.
      - ``model`` at every corner (the CCCA's levels printed, ``thdn_db``), pending
        ``thd_n_stretch``; ``make full-scale`` stopped at 75.3 us in ngspice's
        co-simulation and stands on the pending list (``full_scale_record``)
+
+Cases found while building the model
+------------------------------------
+
+These cases came up while moving the model to Verilator and while trying to shorten
+the whole-channel runs. Model figures are from block runs at the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The model's record held the output averaged over each PWM period, sampled at
+       the PWM rate, which folds the carrier's sidebands onto the audio harmonics by
+       an amount set by where the periods fall against the triangle. THD+N at
+       -3 dBFS at tt read -76.4 dB under Icarus and -82.1 dB under Verilator on the
+       same parameters, and -76.2 to -83.4 dB over the ten window phases of one run.
+     - serious
+     - The record holds the output's mean over every MCLK step, and the spectrum is
+       taken at 49.92 MHz. THD+N then stays within 0.03 dB when the release, the
+       analysed window or the comparator delay moves.
+     - test ``test_pwm_record_does_not_fold`` on naturally sampled PWM;
+       ``model`` at every corner
+   * - Under Verilator 5.046 the noise seed of ``$dist_normal`` became a local that
+       restarts every step, so every step drew the same samples and the dynamic
+       range read 108.4 dB with noise on.
+     - serious
+     - The model is built with ``-fno-localize``, and the draws then match Icarus's.
+     - test ``test_noise_floor`` (noise on against off at tt); ``model`` at every
+       corner
+   * - The model runs the logic in a two-state simulator, so it cannot see an
+       unknown logic output after power-down.
+     - minor
+     - The model stops when power-down does not hold the logic in reset. Unknown
+       outputs after reset belong to the logic's Icarus reset test.
+     - ``model`` at every corner; the reset test is not built yet (pending
+       ``logic_reset``)

@@ -38,20 +38,18 @@ met or not built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from a local run of `.ci/run` on a clean clone of commit 8293431 with
+The figures come from a local run of `.ci/run` on a clean clone of commit 94d97e5 with
 an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated in every
-whole-channel run. It ended SIGNOFF FAIL, because the CCCA's DC feedback row failed
-at ss_cold before it stood on the pending list; the commit after it lists that row,
-and every other failure was listed. Own rows are the project's, not the
-specification's. Model rows come from the real-number model on block runs at the
-corner; every other row comes from transistors.
+whole-channel run. It ended SIGNOFF OPEN, with every failure on the pending list. Own
+rows are the project's, not the specification's. Model rows come from the real-number
+model on block runs at the corner; every other row comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | dynamic range, A-weighted (model) | at least 88 dB | 92.84 | 92.20 | 90.62 | 92.97 | met |
-| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -76.39 | -77.57 | -76.36 | -76.45 | not met |
+| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -84.22 | -87.40 | -81.79 | -84.88 | met |
 | class-D loop phase margin (model) | at least 45 deg | 60.8 | 63.5 | 62.3 | 56.8 | met |
-| model against its transistor hold at +0.5 FS | within 1 % | -0.01 % | +0.66 % | +0.20 % | -0.20 % | met |
+| model against its transistor hold at +0.5 FS | within 1 % | -0.003 % | +0.66 % | +0.21 % | -0.20 % | met |
 | function_typical, worst level error | at most 2 % FS | 0.30 % | | | | met |
 | function, worst level error | at most 2 % FS | 0.30 % | 0.60 % | 0.57 % | 0.26 % | met |
 | gain at +0.5 FS | within 2 % | -0.59 % | -0.94 % | -0.77 % | -0.47 % | met |
@@ -185,22 +183,23 @@ CCCA's floating summing nodes (see the design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 41.0 | 40.1 | 38.5 | 36.3 |
-| `wake` | 36.2 us | 34.4 | 33.6 | 32.2 | 30.9 |
+| `function` | 42.1 us | 36.2 | 34.8 | 33.5 | 31.9 |
+| `wake` | 36.2 us | 29.9 | 28.6 | 27.5 | 26.4 |
 
-The CPU-minutes above are from the local CI run on commit 8293431 (a clean clone,
-empty HOME), with twelve sign-off runs sharing the eight cores and, for its first 50
-minutes, one more whole-channel run of the session beside them. The three mismatch
-samples of `wake` took 31.3 to 33.6 CPU-minutes each. The run took 81 min 54 s. The
-previous CI run (commit 8d4e82c) read 30.3, 33.0, 31.1 and 29.4 for `function` and
-25.4, 27.5, 25.3 and 24.5 for `wake`, and took 48 min 38 s. The whole-channel runs
-grew by 24 to 35 %, with the kick repair's slower plate edges, the resistor in front
-of each N plate and the larger reservoirs; how that splits between them was not run
-apart. An earlier form of the repair with an extra inverter in each element
-measured 47.7 CPU-minutes for `function` at tt against 39.2 before it (two runs of
-this session, neither alone on the machine). The model, its fault at four corners and
-the agreement bench add about 70 CPU-minutes. The budget of 15 CPU-minutes per 40 us
-and the CI aim stand on the pending list.
+The CPU-minutes above are from the local CI run on commit 94d97e5 (a clean clone,
+empty HOME), with sixteen sign-off runs started on the eight cores and one more
+whole-channel run of the session beside them throughout. The three mismatch samples
+of `wake` took 28.5 to 31.1 CPU-minutes each. The run took 65 min 12 s, of which the
+channel's sign-off took 60 min 28 s and its planted faults 2 min 33 s. The run on
+8293431 took 81 min 54 s, and the one on 8d4e82c, before the kick repair, 48 min 38 s.
+The kick repair's slower plate edges, plate resistors and larger reservoirs made each
+whole-channel run 24 to 35 % longer. Under Icarus the model, its fault and the
+agreement bench took about 70 CPU-minutes. Under Verilator the model takes about 40
+CPU-seconds a corner. Sign-off now starts twice as many runs as there are cores, so
+the mismatch samples start in the first seven minutes instead of after 23. The
+budget of 15 CPU-minutes per 40 us and the CI aim of 60 minutes stand on the pending
+list. The attempts on the budget, among them an MCLK source without breakpoints that
+halved the CPU time but broke the co-simulation, are in the design notes.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
 again at ngspice's default tolerances with a 1 ns step cap. On commit f229fe8 at tt
