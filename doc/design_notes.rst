@@ -135,16 +135,30 @@ Full scale clips after a step from -FS
    with 3.35 % FS of drift in its last frame (commit 66c21da, tt). A step of 2.125 FS
    is no audio signal, so ``make full-scale`` now holds code 1.125 after +FS.
 
-Full-scale staircase lost to a co-simulation time reversal
-   ``make full-scale`` now starts with ``benches/full_scale.sp``, eight levels from
-   -FS to +FS in steps of a quarter of full scale in one 94.2 us run. Its first run at
-   tt (netlists of commit fb5121b, with the earlier plate drivers) stopped at 75.3 us,
-   in the seventh level, after 107 CPU-minutes: ngspice 45 rejected a time step after
-   Icarus had already advanced, and d_cosim stopped with "time reversal in Icarus
-   Shim VPI" (XSPICE 45 ps behind the co-simulation). ngspice writes the record only
-   at the end, so nothing of the first six levels was kept. The run was not repeated,
-   because it needs about two CPU-hours. A deck that writes each level's window as it
-   passes, or levels split over shorter runs, would keep what a late failure leaves.
+Full-scale staircase and a co-simulation time reversal
+   ``make full-scale`` starts with ``benches/full_scale.sp``, eight levels from -FS to
+   +FS in steps of a quarter of full scale in one 94.2 us run. Its first run at tt
+   (netlists of commit fb5121b, with the earlier plate drivers) printed "time reversal
+   in Icarus Shim VPI" at 75.3 us (XSPICE 45 ps behind the co-simulation), and
+   ``signoff sim`` took the error line as a failed run and ran no post. ngspice had
+   carried on to 94.2 us and written the whole record, which was found only later. Its
+   levels read +1.03 % FS at -FS and -1.19 % FS at +FS. The rerun on dd78853, with the
+   CCCA's output added to the record, finished without a reversal in 79.9 CPU-minutes.
+
+Channel transfer bends in the running CCCA
+   On dd78853 at tt the eight levels read +1.02, +0.54, +0.10 and +0.05 % FS from -FS
+   to -0.25 FS and -0.05, -0.29, -0.60 and -1.15 % FS from +0.25 FS to +FS, and the
+   CCCA's own output follows within 0.1 % of its full scale at every level. The
+   transfer therefore bends in the CCCA as it runs in the channel, and the class-D loop
+   adds almost nothing. Its odd part, fitted at 0.5 and 1.0 FS, is -0.16 % linear with
+   a cubic of about -0.93 %. The CCCA's static transfer with the chopper stopped, from
+   the ``model`` bench, has a cubic of 0.04 % and reads -0.43 % at +FS. An earlier
+   reading of the records, which held no CCCA output, put the bend after the CCCA. With
+   a cubic of -0.0093 in the tt parameter file, the model reads -58.6 dB of THD+N at
+   -3 dBFS against -84.2 dB with the block run's own cubic. The model needs the
+   CCCA's curvature from a chopped block run, and which part of the chopped operation
+   bends the transfer (the chop-edge kick and its recovery, the hold, or the output
+   stage near its swing) has not been run apart.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the

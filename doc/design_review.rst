@@ -314,14 +314,15 @@ devices with the capacitance extracted from its drawn layout.
      - The model bench fits the CCCA's own static transfer at nine codes from a
        block run at every corner and hands its cubic to the model. The CCCA alone is
        linear within 0.04 % of full scale after its gain (-0.43 % of full scale at
-       +FS at tt). On the channel records at hand (``function`` on 6b0523d, the
-       older full-scale run on e24af34) the extra compression at full scale then
-       comes after the CCCA. The model shows the same: its third harmonic at -3 dBFS is -79 dB
-       at tt, where the CCCA's cubic gives about -86 dB, and the rest of the odd
-       series comes from its class-D loop and PWM.
-     - ``model`` at every corner (the CCCA's levels printed, ``thdn_db``), pending
-       ``thd_n_stretch``; ``make full-scale`` stopped at 75.3 us in ngspice's
-       co-simulation and stands on the pending list (``full_scale_record``)
+       +FS at tt). ``make full-scale`` now records the CCCA's output beside the
+       channel's. On dd78853 at tt the channel reads +1.02 % FS at -FS and -1.15 % FS
+       at +FS, and the CCCA's output follows it within 0.1 % at all eight levels, so
+       the running CCCA bends the transfer (a cubic of about -0.93 % of full scale),
+       which its chopper-stopped run does not show. Open: the model still takes the
+       static cubic. With the full-scale cubic it reads -58.6 dB of THD+N at tt
+       against -84.2 dB.
+     - ``model`` at every corner (the CCCA's levels printed, ``thdn_db``); ``make
+       full-scale`` (79.9 CPU-minutes at tt); pending ``thd_n_stretch``
 
 Cases found while building the model
 ------------------------------------

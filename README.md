@@ -47,7 +47,7 @@ model on block runs at the corner; every other row comes from transistors.
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
 | dynamic range, A-weighted (model) | at least 88 dB | 92.84 | 92.20 | 90.62 | 92.97 | met |
-| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -84.22 | -87.40 | -81.79 | -84.88 | met |
+| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -84.22 | -87.40 | -81.79 | -84.88 | met in the model only, see Full scale |
 | class-D loop phase margin (model) | at least 45 deg | 60.8 | 63.5 | 62.3 | 56.8 | met |
 | model against its transistor hold at +0.5 FS | within 1 % | -0.003 % | +0.66 % | +0.21 % | -0.20 % | met |
 | function_typical, worst level error | at most 2 % FS | 0.30 % | | | | met |
@@ -145,7 +145,9 @@ Read a model figure with what the model leaves out:
   ratio departs from ideal.
 - The CCCA is a static cubic transfer with one settling time constant and white
   output noise. Its offset, chop ripple, charge injection, hold droop and 1/f noise
-  are absent.
+  are absent. The cubic comes from its run with the chopper stopped, while the
+  running CCCA in the whole channel bends about twenty times more (see Full scale),
+  so the model's THD+N is optimistic.
 - Noise enters at integrator 1 only: the CCCA, R_in, R_fb and the first amplifier,
   each white at its density. R2, the second amplifier, the triangle, the comparators,
   the bias and the logic are silent.
@@ -255,10 +257,36 @@ the pending list.
 `make full-scale` first runs `benches/full_scale.sp`, eight levels from -FS to +FS in
 quarter steps in one 94.2 us run, and then the staircase deck with -FS (m_c 0), +FS
 (m_c 32) and code 1.125 (m_c 32, m_f 32), the largest code the logic passes. The
-eight-level run at tt on commit fb5121b stopped at 75.3 us after 107 CPU-minutes,
-when ngspice 45's co-simulation with Icarus reported a time reversal, and it wrote no
-record; it stands on the pending list. The second part was last run on commit e24af34
-at tt (27.7 CPU-minutes for 42.1 us):
+eight-level run also records the CCCA's differential output (ccp - ccn), whose window
+mean is compared with 0.5 x code x VDD. Its run at tt on commit dd78853 (the netlists
+of the CI run above) took 79.9 CPU-minutes and gave, from the schematic with the
+CCCA's extracted capacitance:
+
+| Level | Expected | Window mean | Error | CCCA output | CCCA error |
+|---|---|---|---|---|---|
+| -FS | -1440.0 mV | -1425.3 mV | +1.02 % FS | -890.5 mV | +1.05 % |
+| -0.75 FS | -1080.0 mV | -1072.2 mV | +0.54 % FS | -670.4 mV | +0.51 % |
+| -0.5 FS | -720.0 mV | -718.5 mV | +0.10 % FS | -448.4 mV | +0.18 % |
+| -0.25 FS | -360.0 mV | -359.3 mV | +0.05 % FS | -224.7 mV | +0.03 % |
+| +0.25 FS | 360.0 mV | 359.2 mV | -0.05 % FS | 223.7 mV | -0.14 % |
+| +0.5 FS | 720.0 mV | 715.9 mV | -0.29 % FS | 447.4 mV | -0.29 % |
+| +0.75 FS | 1080.0 mV | 1071.3 mV | -0.60 % FS | 669.6 mV | -0.60 % |
+| +FS | 1440.0 mV | 1423.4 mV | -1.15 % FS | 889.6 mV | -1.16 % |
+
+The CCCA error is in % of the CCCA's own full scale (0.9 V at 1.8 V). Every window
+moved by at most 0.13 % FS in its last frame. The channel's error follows the CCCA's
+output at every level, so the transfer bends in the CCCA as it runs in the channel,
+chopped and held, and the class-D loop adds almost nothing. Fitted to the levels at
+0.5 and 1.0 FS, its odd part is a linear -0.16 % with a cubic of about -0.93 % of
+full scale. The CCCA's own static transfer
+with the chopper stopped, which the `model` bench fits at every corner, reads only
+-0.43 % at +FS and +0.41 % at -FS at tt, with a cubic of 0.04 %. The model therefore
+leaves most of the curvature out. With that cubic in place of its own (ccca_k3 = -0.0093 in
+the tt parameter file of the CI run), the model reads -58.6 dB of THD+N at -3 dBFS at tt (third harmonic -58.6 dB), so the
+model's -81.8 to -87.4 dB must not be read as the channel's THD+N (see the pending
+list). Which mechanism in the running CCCA bends the transfer was not run apart.
+
+The second part was last run on commit e24af34 at tt (27.7 CPU-minutes for 42.1 us):
 
 | Level | Expected | Window mean | Error | Moved in the last frame |
 |---|---|---|---|---|
@@ -267,10 +295,7 @@ at tt (27.7 CPU-minutes for 42.1 us):
 | code 1.125 | 1620.0 mV | 1604.9 mV | -1.05 % FS | -0.148 % FS |
 
 Code 1.125 follows +FS. Stepped straight from -FS, the bridge clips at 100 % duty for
-two frames and the level is still moving in its window (see the design notes). The
-CCCA's own levels at nine codes come from the `model` bench at every corner: at tt
-they read -0.43 % FS at +FS and +0.41 % FS at -FS, linear within 0.04 % FS after that
-gain.
+two frames and the level is still moving in its window (see the design notes).
 
 ### Drawn CCCA
 
