@@ -156,9 +156,18 @@ Channel transfer bends in the running CCCA
    reading of the records, which held no CCCA output, put the bend after the CCCA. With
    a cubic of -0.0093 in the tt parameter file, the model reads -58.6 dB of THD+N at
    -3 dBFS against -84.2 dB with the block run's own cubic. The model needs the
-   CCCA's curvature from a chopped block run, and which part of the chopped operation
-   bends the transfer (the chop-edge kick and its recovery, the hold, or the output
-   stage near its swing) has not been run apart.
+   CCCA's curvature from a chopped block run.
+
+   The record shows where the curvature comes from. Inside a frame the CCCA's output
+   settles to 896.5 mV at +FS and 447.7 mV at +0.5 FS (-0.39 and -0.51 % of its full
+   scale, close to linear). At each frame start, where the chop flips, the hold opens
+   for one MCLK cycle, and when it closes again at 20 ns the internal demodulated
+   output has not yet recovered: the output the filter sees drops to 413 mV at +FS and
+   to 349 mV at +0.5 FS, and is back within 1 mV by 100 ns. The dip grows about five
+   times for twice the code, and the filter integrates it, so the frame means lose
+   1.15 % and 0.6 % of full scale. Covering the recovery (about 60 ns) with the hold,
+   or a smaller chop-edge kick, would remove most of the curvature; neither has been
+   tried.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
