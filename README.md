@@ -284,7 +284,9 @@ with the chopper stopped, which the `model` bench fits at every corner, reads on
 leaves most of the curvature out. With that cubic in place of its own (ccca_k3 = -0.0093 in
 the tt parameter file of the CI run), the model reads -58.6 dB of THD+N at -3 dBFS at tt (third harmonic -58.6 dB), so the
 model's -81.8 to -87.4 dB must not be read as the channel's THD+N (see the pending
-list). Which mechanism in the running CCCA bends the transfer was not run apart.
+list). Within each frame the CCCA settles nearly linearly, but when the one-cycle hold
+releases 20 ns after the chop edge its output is still 480 mV low at +FS and 95 mV low
+at +0.5 FS, and the filter integrates that dip for about 40 ns (see the design notes).
 
 The second part was last run on commit e24af34 at tt (27.7 CPU-minutes for 42.1 us):
 
