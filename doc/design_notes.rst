@@ -165,9 +165,14 @@ Channel transfer bends in the running CCCA
    output has not yet recovered: the output the filter sees drops to 413 mV at +FS and
    to 349 mV at +0.5 FS, and is back within 1 mV by 100 ns. The dip grows about five
    times for twice the code, and the filter integrates it, so the frame means lose
-   1.15 % and 0.6 % of full scale. Covering the recovery (about 60 ns) with the hold,
-   or a smaller chop-edge kick, would remove most of the curvature; neither has been
-   tried.
+   1.15 % and 0.6 % of full scale. The agreement bench's transistor hold deck, which
+   drives the channel's analog blocks with the logic's signals from sources, was run
+   by hand at tt with its hold pulse three MCLK cycles long instead of one. At +FS the
+   26-period mean moved from 1423.6 to 1432.2 mV (-1.14 to -0.54 % of the level) and at
+   +0.5 FS from 717.1 to 715.1 mV (-0.40 to -0.68 %), so the cubic fell from about
+   -0.99 % to +0.19 % and the linear part grew. The logic still holds for one cycle. A
+   longer hold, or a smaller chop-edge kick, is the next step; neither is in the
+   design yet.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
