@@ -346,8 +346,8 @@ Each figure is from the schematic at tt (the CCCA with its extracted capacitance
 ## Using it
 
 You need the machine's EDA tools on the PATH (ngspice 45 with Icarus Verilog's libvvp,
-Icarus Verilog, Verilator, Yosys, Magic, Netgen, KLayout), the SKY130 kit under `$PDK_ROOT`, Python 3 with
-NumPy and pytest, and the sign-off command `signoff`, which is a tool the project
+Icarus Verilog, Verilator with a C++ compiler for the model, Yosys, Magic, Netgen, KLayout), the SKY130
+kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and the sign-off command `signoff`, which is a tool the project
 needs and does not contain. `signoff run` prints one verdict as its last line, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the
 pending list.
@@ -358,7 +358,8 @@ make check    # logic lint, measurement tests, then signoff run on every configu
 ```
 
 `make demo` takes about an hour of CPU time. `make full-scale` runs the whole
-channel at +FS, -FS and code 1.125, `make accuracy` the held +0.5 FS with the decks'
+channel from -FS to +FS in eight levels (about 80 CPU-minutes) and then at +FS, -FS and
+code 1.125, `make accuracy` the held +0.5 FS with the decks'
 options and at ngspice's default tolerances, and `make mismatch` and
 `make crossed-corners` the block sweeps, all too long for CI. `make check` is what CI
 runs through `.ci/run`, which installs the Python packages, prints the pending list
