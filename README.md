@@ -38,10 +38,11 @@ met or not built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from a local run of `.ci/run` on a clean clone of commit 94d97e5 with
+The figures come from a local run of `.ci/run` on a clean clone of commit 944285c with
 an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated in every
-whole-channel run. It ended SIGNOFF OPEN, with every failure on the pending list. Own
-rows are the project's, not the specification's. Model rows come from the real-number
+whole-channel run. It ended SIGNOFF OPEN, with every failure on the pending list, and
+the run on 94d97e5, with the same netlists, printed the same figures. Own rows are the
+project's, not the specification's. Model rows come from the real-number
 model on block runs at the corner; every other row comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
@@ -185,22 +186,22 @@ CCCA's floating summing nodes (see the design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 36.2 | 34.8 | 33.5 | 31.9 |
-| `wake` | 36.2 us | 29.9 | 28.6 | 27.5 | 26.4 |
+| `function` | 42.1 us | 34.7 | 33.7 | 32.6 | 30.9 |
+| `wake` | 36.2 us | 29.6 | 28.7 | 27.4 | 26.3 |
 
-The CPU-minutes above are from the local CI run on commit 94d97e5 (a clean clone,
-empty HOME), with sixteen sign-off runs started on the eight cores and one more
-whole-channel run of the session beside them throughout. The three mismatch samples
-of `wake` took 28.5 to 31.1 CPU-minutes each. The run took 65 min 12 s, of which the
-channel's sign-off took 60 min 28 s and its planted faults 2 min 33 s. The run on
-8293431 took 81 min 54 s, and the one on 8d4e82c, before the kick repair, 48 min 38 s.
+The CPU-minutes above are from the local CI run on commit 944285c (a clean clone,
+empty HOME, nothing else on the machine), with sixteen sign-off runs started on the
+eight cores. The three mismatch samples of `wake` took 27.3 to 30.4 CPU-minutes each.
+The run took 58 min 56 s, of which the channel's sign-off took 54 min 50 s and its
+planted faults 2 min 22 s. The run on 94d97e5, with the same netlists and one more
+whole-channel run of the session beside it, took 65 min 12 s, the run on 8293431
+81 min 54 s, and the one on 8d4e82c, before the kick repair, 48 min 38 s.
 The kick repair's slower plate edges, plate resistors and larger reservoirs made each
 whole-channel run 24 to 35 % longer. Under Icarus the model, its fault and the
 agreement bench took about 70 CPU-minutes. Under Verilator the model takes about 40
 CPU-seconds a corner. Sign-off now starts twice as many runs as there are cores, so
 the mismatch samples start in the first seven minutes instead of after 23. The
-budget of 15 CPU-minutes per 40 us and the CI aim of 60 minutes stand on the pending
-list. The attempts on the budget, among them an MCLK source without breakpoints that
+budget of 15 CPU-minutes per 40 us stands on the pending list. The attempts on the budget, among them an MCLK source without breakpoints that
 halved the CPU time but broke the co-simulation, are in the design notes.
 
 `make accuracy` runs the held +0.5 FS (`hold`, 22.4 us) with the decks' options and
