@@ -246,6 +246,7 @@ for {set index 1} {$index < 21} {incr index 2} {
     require {abs($error) < 5} "model_ccca_transfer: level m_c $coarse m_f $fine is $error % FS off"
     require {abs($left) < 1} "model_ccca_transfer: idle after m_c $coarse m_f $fine is $left % FS off"
     set held($coarse,$fine) $out
+    set level_out($coarse,$fine) [expr {$out + $idle_out}]
     if {$fine == 16} {
         lappend codes $code
         lappend levels [expr {$out/$half}]
@@ -256,29 +257,73 @@ foreach key {20,16 12,16 16,32 16,0} {
     if {![info exists held($key)]} { fail "model_ccca_transfer: no level at m_c,m_f $key" }
 }
 
+# Chop-edge loss
+# A chop edge with a loud code held throws the summing nodes, and the filter sees
+# the CCCA's output dip for tens of nanoseconds after the hold. The deck times the
+# edge into phase 1. Swapping the two sides turns it into the edge into phase 0 at
+# the opposite code, so a frame of phase 0 holds the static level less the opposite
+# code's dip area over one frame. The model's cubic is fitted to those frame means.
+set frame [figure model_ccca_transfer frame_s]
+require {abs($frame/(65*20.032e-9) - 1) < 1e-6} "model_ccca_transfer: frame of $frame s"
+if {![info exists figures(model_ccca_transfer.ccca_chop)]} {
+    fail "model_ccca_transfer: no chop edges"
+}
+set records $figures(model_ccca_transfer.ccca_chop)
+require {[llength $records] == 10} "model_ccca_transfer: [llength $records] chop edges, not 10"
+foreach record $records {
+    if {[llength $record] != 5} { fail "model_ccca_transfer: chop edge '$record' is not m_c m_f after earlier dip" }
+    lassign $record coarse fine after earlier dip
+    set key [expr {round($coarse)}],[expr {round($fine)}]
+    if {![info exists held($key)]} { fail "model_ccca_transfer: chop edge at $key has no level" }
+    set moved [expr {100*($after - $earlier)/$half}]
+    require {abs($moved) < 0.05} "model_ccca_transfer: after the chop edge at $key the output still moves by $moved % FS"
+    set turned [expr {100*($after - $level_out($key))/$half}]
+    require {abs($turned) < 1} "model_ccca_transfer: the chop edge at $key moves the settled output by $turned % FS"
+    set dip_area($key) $dip
+}
+set chopped_codes {}
+set chopped_levels {}
+foreach code $codes {
+    set coarse [expr {round(16 + 16*$code)}]
+    set opposite [expr {32 - $coarse}]
+    if {![info exists dip_area($opposite,16)]} { fail "model_ccca_transfer: no chop edge at m_c $opposite" }
+    set mean [expr {$held($coarse,16) - $dip_area($opposite,16)/$frame}]
+    progress [format "CCCA m_c %2d: chop-edge dip %+.3f V ns, frame mean %+.3f %% FS against %+.3f %% FS held" \
+        $coarse [expr {1e9*$dip_area($coarse,16)}] [expr {100*($mean - $half*$code)/$half}] \
+        [expr {100*($held($coarse,16) - $half*$code)/$half}]]
+    lappend chopped_codes $code
+    lappend chopped_levels [expr {$mean/$half}]
+}
+
 # Fit k1, k2 and k3 by least squares
-set normal {{0 0 0} {0 0 0} {0 0 0}}
-set right {0 0 0}
-foreach code $codes level $levels {
-    set powers [list $code [expr {$code**2}] [expr {$code**3}]]
-    for {set i 0} {$i < 3} {incr i} {
-        lset right $i [expr {[lindex $right $i] + [lindex $powers $i]*$level}]
-        for {set j 0} {$j < 3} {incr j} {
-            lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i]*[lindex $powers $j]}]
+proc fit_cubic {codes levels} {
+    set normal {{0 0 0} {0 0 0} {0 0 0}}
+    set right {0 0 0}
+    foreach code $codes level $levels {
+        set powers [list $code [expr {$code**2}] [expr {$code**3}]]
+        for {set i 0} {$i < 3} {incr i} {
+            lset right $i [expr {[lindex $right $i] + [lindex $powers $i]*$level}]
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $powers $i]*[lindex $powers $j]}]
+            }
         }
     }
+    lassign [solve $normal $right] k1 k2 k3
+    set worst 0
+    set squares 0
+    foreach code $codes level $levels {
+        set residual [expr {100*($level - ($k1*$code + $k2*$code**2 + $k3*$code**3))}]
+        set squares [expr {$squares + $residual**2}]
+        if {abs($residual) > abs($worst)} { set worst $residual }
+    }
+    return [list $k1 $k2 $k3 [expr {sqrt($squares/[llength $codes])}] $worst]
 }
-lassign [solve $normal $right] parameter(ccca_k1) parameter(ccca_k2) parameter(ccca_k3)
-set worst 0
-set squares 0
-foreach code $codes level $levels {
-    set fit [expr {$parameter(ccca_k1)*$code + $parameter(ccca_k2)*$code**2 + $parameter(ccca_k3)*$code**3}]
-    set residual [expr {100*($level - $fit)}]
-    set squares [expr {$squares + $residual**2}]
-    if {abs($residual) > abs($worst)} { set worst $residual }
-}
-set rms [expr {sqrt($squares/[llength $codes])}]
-progress [format "fit residual %.4f %% FS rms, %.4f %% FS at worst" $rms $worst]
+
+lassign [fit_cubic $codes $levels] k1 k2 k3 rms worst
+progress [format "held levels: k1 %.5f k2 %+.5f k3 %+.5f, residual %.4f %% FS rms" $k1 $k2 $k3 $rms]
+lassign [fit_cubic $chopped_codes $chopped_levels] parameter(ccca_k1) parameter(ccca_k2) parameter(ccca_k3) rms worst
+progress [format "frame means: k1 %.5f k2 %+.5f k3 %+.5f, residual %.4f %% FS rms, %.4f %% FS at worst" \
+    $parameter(ccca_k1) $parameter(ccca_k2) $parameter(ccca_k3) $rms $worst]
 require {abs($parameter(ccca_k1) - 1) < 0.1} "model_ccca_transfer: k1 is $parameter(ccca_k1)"
 require {$rms < 0.1} "model_ccca_transfer: the cubic leaves $rms % FS rms"
 
