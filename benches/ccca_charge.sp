@@ -79,8 +79,8 @@ Xprobe6 probe_d6 probe_low probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 a
 
 * Replicas of every path into the summing nodes
 * Controlled sources sense each summing node, its gain capacitor's far plate,
-* its raw output, the other side's nodes, the demodulated outputs, the feedback
-* chopper's lines and the reset lines, so the replicas load nothing. Each replica sees its summing node moved
+* its raw output, the other side's nodes, the choppers' outputs and the reset
+* lines, so the replicas load nothing. Each replica sees its summing node moved
 * by a fixed DC offset from -250 mV to +100 mV, which maps the charge per chop
 * period against a common-mode walk that leaves the waveforms' shape alone. The
 * inner nodes carry every coupling that the drawn CCCA's extraction gives
@@ -88,7 +88,7 @@ Xprobe6 probe_d6 probe_low probe_source vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 a
 * to ground. The two subcircuits are generated: scripts/replica_caps.py writes
 * them from build/extracted/gostrel_ccca_named.spice, to be pasted here again
 * whenever the layout changes.
-.subckt summing_paths_a node gain raw other_sum other_gain other_raw demp demn feed0 feed0b feed1 feed1b resetd resetb vdd vss
+.subckt summing_paths_a node gain raw other_sum other_gain other_raw demp demn phase0 phase1 resetd resetb vdd vss
 XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAn
 XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZAp
 XE1 node e1 e1 e1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA1
@@ -99,52 +99,46 @@ XE5 e2 e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.
 XE6 e3 e2 e2 e2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA6
 XE7 e3 gain gain gain sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA7
 XE8 gain e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRA8
-C1 e1 e2 4.36f
-C2 e1 e3 0.445f
+C1 e1 e2 4.1f
+C2 e1 e3 0.405f
 C3 e1 demn 0.424f
 C4 e1 demp 0.422f
-C5 e1 feed0 0.422f
-C6 e1 feed0b 0.42f
-C7 e1 feed1 0.422f
-C8 e1 feed1b 0.422f
-C9 e1 gain 0.423f
-C10 e1 raw 0.462f
-C11 e1 resetb 2.84f
-C12 e1 resetd 0.422f
-C13 e1 node 1.5f
-C14 e1 vdd 0.715f
-C15 e1 vss 9.93f
-C16 e2 e3 4.41f
-C17 e2 demn 0.412f
-C18 e2 demp 0.41f
-C19 e2 feed0 0.412f
-C20 e2 feed0b 0.41f
-C21 e2 feed1 0.41f
-C22 e2 feed1b 0.41f
-C23 e2 gain 0.656f
-C24 e2 raw 0.41f
-C25 e2 resetb 1.07f
-C26 e2 resetd 0.41f
-C27 e2 node 0.565f
-C28 e2 vdd 0.41f
-C29 e2 vss 9.67f
-C30 e3 vss 0.484f
-C31 e3 demn 0.41f
-C32 e3 demp 0.419f
-C33 e3 feed0 0.421f
-C34 e3 feed0b 0.419f
-C35 e3 feed1 0.419f
-C36 e3 feed1b 0.419f
-C37 e3 gain 2.07f
-C38 e3 raw 0.419f
-C39 e3 resetb 0.9f
-C40 e3 resetd 0.419f
-C41 e3 node 0.419f
-C42 e3 vdd 0.419f
-C43 e3 vss 10.6f
+C5 e1 gain 0.423f
+C6 e1 phase0 0.422f
+C7 e1 phase1 0.42f
+C8 e1 raw 0.442f
+C9 e1 resetb 2.84f
+C10 e1 resetd 0.422f
+C11 e1 node 1.5f
+C12 e1 vdd 0.715f
+C13 e1 vss 9.48f
+C14 e2 e3 4.16f
+C15 e2 demn 0.412f
+C16 e2 demp 0.41f
+C17 e2 gain 0.656f
+C18 e2 phase0 0.412f
+C19 e2 phase1 0.41f
+C20 e2 raw 0.41f
+C21 e2 resetb 1.07f
+C22 e2 resetd 0.41f
+C23 e2 node 0.565f
+C24 e2 vdd 0.411f
+C25 e2 vss 9.3f
+C26 e3 vss 0.445f
+C27 e3 demn 0.41f
+C28 e3 demp 0.419f
+C29 e3 gain 2.07f
+C30 e3 phase0 0.421f
+C31 e3 phase1 0.419f
+C32 e3 raw 0.419f
+C33 e3 resetb 0.9f
+C34 e3 resetd 0.419f
+C35 e3 node 0.419f
+C36 e3 vdd 0.421f
+C37 e3 vss 10.2f
 .ends summing_paths_a
 
-.subckt summing_paths_b node gain raw other_sum other_gain other_raw demp demn feed0 feed0b feed1 feed1b resetd resetb vdd vss
+.subckt summing_paths_b node gain raw other_sum other_gain other_raw demp demn phase0 phase1 resetd resetb vdd vss
 XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZBn
 XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMZBp
 XE1 node e1 e1 e1 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB1
@@ -155,55 +149,50 @@ XE5 e2 e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.
 XE6 e3 e2 e2 e2 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB6
 XE7 e3 gain gain gain sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB7
 XE8 gain e3 e3 e3 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as XMRB8
-C1 e3 vss 0.484f
-C2 e1 e2 4.91f
-C3 e1 e3 0.504f
+C1 e3 vss 0.445f
+C2 e1 e2 4.67f
+C3 e1 e3 0.464f
 C4 e1 demn 0.423f
 C5 e1 demp 0.419f
-C6 e1 feed0 0.421f
-C7 e1 feed0b 0.419f
-C8 e1 feed1 0.419f
-C9 e1 feed1b 0.419f
-C10 e1 gain 1.16f
-C11 e1 other_gain 0.422f
-C12 e1 raw 0.102f
-C13 e1 other_raw 0.419f
-C14 e1 resetb 0.878f
-C15 e1 resetd 0.419f
-C16 e1 node 1.52f
-C17 e1 other_sum 0.419f
-C18 e1 vdd 0.452f
-C19 e1 vss 11.6f
-C20 e2 e3 3.42f
-C21 e2 demn 0.413f
-C22 e2 demp 0.409f
-C23 e2 feed0 0.411f
-C24 e2 feed0b 0.409f
-C25 e2 feed1 0.409f
-C26 e2 feed1b 0.409f
-C27 e2 gain 3.38f
-C28 e2 other_gain 0.412f
-C29 e2 other_raw 0.409f
-C30 e2 resetb 0.488f
-C31 e2 resetd 0.409f
-C32 e2 node 0.187f
-C33 e2 other_sum 0.419f
-C34 e2 vdd 0.409f
-C35 e2 vss 10.3f
-C36 e3 demn 0.41f
-C37 e3 demp 0.406f
-C38 e3 feed0 0.408f
-C39 e3 feed0b 0.406f
-C40 e3 feed1 0.406f
-C41 e3 feed1b 0.406f
-C42 e3 gain 5.5f
-C43 e3 other_gain 0.414f
-C44 e3 other_raw 0.406f
-C45 e3 resetb 1.08f
-C46 e3 resetd 0.406f
-C47 e3 other_sum 0.419f
-C48 e3 vdd 0.407f
-C49 e3 vss 9.65f
+C6 e1 gain 1.16f
+C7 e1 other_gain 0.422f
+C8 e1 phase0 0.421f
+C9 e1 phase1 0.419f
+C10 e1 raw 0.102f
+C11 e1 other_raw 0.419f
+C12 e1 vss 0.00157f
+C13 e1 resetb 0.84f
+C14 e1 resetd 0.42f
+C15 e1 node 1.52f
+C16 e1 other_sum 0.419f
+C17 e1 vdd 0.452f
+C18 e1 vss 11.5f
+C19 e2 e3 3.19f
+C20 e2 demn 0.413f
+C21 e2 demp 0.409f
+C22 e2 gain 3.34f
+C23 e2 other_gain 0.412f
+C24 e2 phase0 0.411f
+C25 e2 phase1 0.409f
+C26 e2 other_raw 0.409f
+C27 e2 resetb 0.489f
+C28 e2 resetd 0.409f
+C29 e2 node 0.187f
+C30 e2 other_sum 0.419f
+C31 e2 vdd 0.41f
+C32 e2 vss 10.1f
+C33 e3 demn 0.41f
+C34 e3 demp 0.406f
+C35 e3 gain 5.26f
+C36 e3 other_gain 0.414f
+C37 e3 phase0 0.408f
+C38 e3 phase1 0.406f
+C39 e3 other_raw 0.406f
+C40 e3 resetb 1.08f
+C41 e3 resetd 0.407f
+C42 e3 other_sum 0.419f
+C43 e3 vdd 0.407f
+C44 e3 vss 9.31f
 .ends summing_paths_b
 
 Ecopy_sump copy_suma 0 sump 0 1
@@ -214,16 +203,14 @@ Ecopy_rawp copy_rawa 0 xccca.rawp 0 1
 Ecopy_rawn copy_rawb 0 xccca.rawn 0 1
 Ecopy_demp copy_demp 0 xccca.demp 0 1
 Ecopy_demn copy_demn 0 xccca.demn 0 1
-Ecopy_feed0 copy_feed0 0 xccca.feed0 0 1
-Ecopy_feed0b copy_feed0b 0 xccca.feed0b 0 1
-Ecopy_feed1 copy_feed1 0 xccca.feed1 0 1
-Ecopy_feed1b copy_feed1b 0 xccca.feed1b 0 1
+Ecopy_phase0 copy_phase0 0 xccca.phase0 0 1
+Ecopy_phase1 copy_phase1 0 xccca.phase1 0 1
 Ecopy_resetd copy_resetd 0 xccca.resetd 0 1
 Ecopy_resetb copy_resetb 0 xccca.resetb 0 1
 
 * Side A: index 0 keeps the kit's threshold and checks the replica against the element itself
 Voffset_a0 copy_suma offset_a0 0
-Xpaths_a0 offset_a0 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a0 offset_a0 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
 Voffset_a1 copy_suma offset_a1 0.25
 Voffset_a2 copy_suma offset_a2 0.15
 Voffset_a3 copy_suma offset_a3 0.1
@@ -235,21 +222,21 @@ Voffset_a8 copy_suma offset_a8 -0.01
 Voffset_a9 copy_suma offset_a9 -0.025
 Voffset_a10 copy_suma offset_a10 -0.05
 Voffset_a11 copy_suma offset_a11 -0.1
-Xpaths_a1 offset_a1 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a2 offset_a2 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a3 offset_a3 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a4 offset_a4 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a5 offset_a5 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a6 offset_a6 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a7 offset_a7 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a8 offset_a8 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a9 offset_a9 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a10 offset_a10 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
-Xpaths_a11 offset_a11 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a1 offset_a1 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a2 offset_a2 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a3 offset_a3 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a4 offset_a4 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a5 offset_a5 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a6 offset_a6 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a7 offset_a7 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a8 offset_a8 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a9 offset_a9 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a10 offset_a10 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
+Xpaths_a11 offset_a11 copy_gainp copy_rawa copy_sumb copy_gainn copy_rawb copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_a
 
 * Side B: index 0 keeps the kit's threshold and checks the replica against the element itself
 Voffset_b0 copy_sumb offset_b0 0
-Xpaths_b0 offset_b0 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b0 offset_b0 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
 Voffset_b1 copy_sumb offset_b1 0.25
 Voffset_b2 copy_sumb offset_b2 0.15
 Voffset_b3 copy_sumb offset_b3 0.1
@@ -261,17 +248,17 @@ Voffset_b8 copy_sumb offset_b8 -0.01
 Voffset_b9 copy_sumb offset_b9 -0.025
 Voffset_b10 copy_sumb offset_b10 -0.05
 Voffset_b11 copy_sumb offset_b11 -0.1
-Xpaths_b1 offset_b1 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b2 offset_b2 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b3 offset_b3 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b4 offset_b4 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b5 offset_b5 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b6 offset_b6 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b7 offset_b7 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b8 offset_b8 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b9 offset_b9 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b10 offset_b10 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
-Xpaths_b11 offset_b11 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_feed0 copy_feed0b copy_feed1 copy_feed1b copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b1 offset_b1 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b2 offset_b2 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b3 offset_b3 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b4 offset_b4 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b5 offset_b5 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b6 offset_b6 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b7 offset_b7 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b8 offset_b8 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b9 offset_b9 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b10 offset_b10 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
+Xpaths_b11 offset_b11 copy_gainn copy_rawb copy_suma copy_gainp copy_rawa copy_demp copy_demn copy_phase0 copy_phase1 copy_resetd copy_resetb vdd vss summing_paths_b
 
 * Keep gmin far below the summing-node bias conductance
 * ngspice puts gmin across every junction, and at the default 1e-12 S a 0.9 V

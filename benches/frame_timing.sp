@@ -28,8 +28,7 @@ Lreceiver receiver outn 2m
 .control
 save mclk vdd xchannel.hold xchannel.chop xchannel.xccca.holdb xchannel.xccca.holdd
 + xchannel.xccca.phase0 xchannel.xccca.phase1 xchannel.xcdac.platep0 xchannel.xcdac.platen0
-+ xchannel.xcdac.platep32 xchannel.xcdac.platen32 xchannel.xccca.feed0 xchannel.xccca.feed1
-+ xchannel.xccca.shortd
++ xchannel.xcdac.platep32 xchannel.xcdac.platen32
 tran 0.1n 330n uic
 
 * Thresholds from the supply
@@ -61,19 +60,6 @@ let last = max(max(max(coarse_p, coarse_n), max(fine_p, fine_n)), max(phase0_at,
 meas tran edge_p trig v(xchannel.xcdac.platep0) val=$&high fall=1 from=$&frame_at targ v(xchannel.xcdac.platep0) val=$&low fall=1 from=$&frame_at
 meas tran edge_n trig v(xchannel.xcdac.platen0) val=$&low rise=1 from=$&frame_at targ v(xchannel.xcdac.platen0) val=$&high rise=1 from=$&frame_at
 
-* Feedback chopper lines
-* The feedback lines leave a gap after each chop edge, and the short that meets
-* the two far plates must end before the incoming phase comes on. The first frame
-* after PD release turns phase 0 off.
-meas tran feed_off when v(xchannel.xccca.feed0)=$&half fall=1 from=$&frame_at
-meas tran feed_on when v(xchannel.xccca.feed1)=$&half rise=1 from=$&frame_at
-meas tran short_on when v(xchannel.xccca.shortd)=$&half rise=1 from=$&frame_at
-meas tran short_off when v(xchannel.xccca.shortd)=$&half fall=1 from=$&frame_at
-let feedback_gap_ns = (feed_on - feed_off)*1e9
-let short_ns = (short_off - short_on)*1e9
-let short_clear_ns = (feed_on - short_off)*1e9
-let feedback_on_ns = (feed_on - hold_open)*1e9
-
 * Report against the hold opening
 let hold_ns = (hold_open - frame_at)*1e9
 let lead_min_ns = (first - hold_open)*1e9
@@ -89,11 +75,6 @@ echo "lead_max_ns = $&lead_max_ns"
 echo "skew_ns = $&skew_ns"
 echo "chop_skew_ns = $&chop_skew_ns"
 echo "edge_ps = $&edge_ps"
-echo "frame_timing: feedback phase 0 off at $&feed_off, phase 1 on at $&feed_on, short $&short_on to $&short_off"
-echo "feedback_gap_ns = $&feedback_gap_ns"
-echo "short_ns = $&short_ns"
-echo "short_clear_ns = $&short_clear_ns"
-echo "feedback_on_ns = $&feedback_on_ns"
 
 * Report the simulator's CPU time
 shell sh $ROOT/measure/cpu_time.sh

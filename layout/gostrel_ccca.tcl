@@ -71,19 +71,6 @@ set taper_p_w 12
 set phase_n_w 10
 set phase_p_w 30
 set logic_l 0.15
-set nor_p_w 4
-set nor_n_w 1
-set gap_n_w 0.42
-set gap_p_w 0.84
-set gap_l 1
-set feed_in_n_w 4
-set feed_in_p_w 8
-set feed_n_w 6
-set feed_p_w 18
-set short_nor_n_w 2
-set short_nor_p_w 8
-set short_n_w 4
-set short_p_w 8
 
 set chop_w 70
 set chop_n_l 0.15
@@ -367,46 +354,6 @@ mosdev XMD2p p $taper_p_w $logic_l 0 {chopbuf chopmid vdd vdd}
 mosdev XMD3n n $phase_n_w $logic_l 0 {phase0 chopbuf vss vss}
 mosdev XMD3p p $phase_p_w $logic_l 0 {phase0 chopbuf vdd vdd}
 
-# Feedback lines with a gap
-mosdev XMQ0a p $nor_p_w $logic_l 0 {gap0m chop vdd vdd}
-mosdev XMQ0b p $nor_p_w $logic_l 0 {gap0 late1 gap0m vdd}
-mosdev XMQ0c n $nor_n_w $logic_l 0 {gap0 chop vss vss}
-mosdev XMQ0d n $nor_n_w $logic_l 0 {gap0 late1 vss vss}
-mosdev XMQ1a p $nor_p_w $logic_l 0 {gap1m chopmid vdd vdd}
-mosdev XMQ1b p $nor_p_w $logic_l 0 {gap1 late0 gap1m vdd}
-mosdev XMQ1c n $nor_n_w $logic_l 0 {gap1 chopmid vss vss}
-mosdev XMQ1d n $nor_n_w $logic_l 0 {gap1 late0 vss vss}
-mosdev XMQ2n n $gap_n_w $gap_l 0 {late0m gap0 vss vss}
-mosdev XMQ2p p $gap_p_w $gap_l 0 {late0m gap0 vdd vdd}
-mosdev XMQ3n n $gap_n_w $gap_l 0 {late0 late0m vss vss}
-mosdev XMQ3p p $gap_p_w $gap_l 0 {late0 late0m vdd vdd}
-mosdev XMQ4n n $gap_n_w $gap_l 0 {late1m gap1 vss vss}
-mosdev XMQ4p p $gap_p_w $gap_l 0 {late1m gap1 vdd vdd}
-mosdev XMQ5n n $gap_n_w $gap_l 0 {late1 late1m vss vss}
-mosdev XMQ5p p $gap_p_w $gap_l 0 {late1 late1m vdd vdd}
-mosdev XMQ6n n $feed_in_n_w $logic_l 0 {feed0b gap0 vss vss}
-mosdev XMQ6p p $feed_in_p_w $logic_l 0 {feed0b gap0 vdd vdd}
-mosdev XMQ7n n $feed_n_w $logic_l 0 {feed0 feed0b vss vss}
-mosdev XMQ7p p $feed_p_w $logic_l 0 {feed0 feed0b vdd vdd}
-mosdev XMQ8n n $feed_in_n_w $logic_l 0 {feed1b gap1 vss vss}
-mosdev XMQ8p p $feed_in_p_w $logic_l 0 {feed1b gap1 vdd vdd}
-mosdev XMQ9n n $feed_n_w $logic_l 0 {feed1 feed1b vss vss}
-mosdev XMQ9p p $feed_p_w $logic_l 0 {feed1 feed1b vdd vdd}
-mosdev XMQSa p $nor_p_w $logic_l 0 {shortam gap0 vdd vdd}
-mosdev XMQSb p $nor_p_w $logic_l 0 {shorta late0m shortam vdd}
-mosdev XMQSc n $nor_n_w $logic_l 0 {shorta gap0 vss vss}
-mosdev XMQSd n $nor_n_w $logic_l 0 {shorta late0m vss vss}
-mosdev XMQRa p $nor_p_w $logic_l 0 {shortcm gap1 vdd vdd}
-mosdev XMQRb p $nor_p_w $logic_l 0 {shortc late1m shortcm vdd}
-mosdev XMQRc n $nor_n_w $logic_l 0 {shortc gap1 vss vss}
-mosdev XMQRd n $nor_n_w $logic_l 0 {shortc late1m vss vss}
-mosdev XMQTa p $short_nor_p_w $logic_l 0 {shortbm shorta vdd vdd}
-mosdev XMQTb p $short_nor_p_w $logic_l 0 {shortb shortc shortbm vdd}
-mosdev XMQTc n $short_nor_n_w $logic_l 0 {shortb shorta vss vss}
-mosdev XMQTd n $short_nor_n_w $logic_l 0 {shortb shortc vss vss}
-mosdev XMQUn n $short_n_w $logic_l 0 {shortd shortb vss vss}
-mosdev XMQUp p $short_p_w $logic_l 0 {shortd shortb vdd vdd}
-
 # Output chopper
 mosdev XMOAn nl $chop_w $chop_n_l 0 {rawn phase0 demp vss}
 mosdev XMOAp pl $chop_w $chop_p_l 0 {rawn phase1 demp vdd}
@@ -418,16 +365,14 @@ mosdev XMODn nl $chop_w $chop_n_l 0 {rawn phase1 demn vss}
 mosdev XMODp pl $chop_w $chop_p_l 0 {rawn phase0 demn vdd}
 
 # Feedback chopper
-mosdev XMGAn nl $feedback_w $chop_n_l 0 {gainp feed0 demn vss}
-mosdev XMGAp pl $feedback_w $chop_p_l 0 {gainp feed0b demn vdd}
-mosdev XMGBn nl $feedback_w $chop_n_l 0 {gainn feed0 demp vss}
-mosdev XMGBp pl $feedback_w $chop_p_l 0 {gainn feed0b demp vdd}
-mosdev XMGCn nl $feedback_w $chop_n_l 0 {gainp feed1 demp vss}
-mosdev XMGCp pl $feedback_w $chop_p_l 0 {gainp feed1b demp vdd}
-mosdev XMGDn nl $feedback_w $chop_n_l 0 {gainn feed1 demn vss}
-mosdev XMGDp pl $feedback_w $chop_p_l 0 {gainn feed1b demn vdd}
-mosdev XMGSn nl $feedback_w $chop_n_l 0 {gainp shortd gainn vss}
-mosdev XMGSp pl $feedback_w $chop_p_l 0 {gainp shortb gainn vdd}
+mosdev XMGAn nl $feedback_w $chop_n_l 0 {gainp phase0 demn vss}
+mosdev XMGAp pl $feedback_w $chop_p_l 0 {gainp phase1 demn vdd}
+mosdev XMGBn nl $feedback_w $chop_n_l 0 {gainn phase0 demp vss}
+mosdev XMGBp pl $feedback_w $chop_p_l 0 {gainn phase1 demp vdd}
+mosdev XMGCn nl $feedback_w $chop_n_l 0 {gainp phase1 demp vss}
+mosdev XMGCp pl $feedback_w $chop_p_l 0 {gainp phase0 demp vdd}
+mosdev XMGDn nl $feedback_w $chop_n_l 0 {gainn phase1 demn vss}
+mosdev XMGDp pl $feedback_w $chop_p_l 0 {gainn phase0 demn vdd}
 
 # Hold
 mosdev XMHI1n n $hold_inv_n_w $logic_l 0 {holdb hold vss vss}
@@ -445,12 +390,10 @@ set bands {
     {{DUMMY0 XMIA0 XMIB0 XMIB1 XMIA1 DUMMY1}
      {DUMMY2 XMIB2 XMIA2 XMIA3 XMIB3 DUMMY3}}
     {{XMT XMKA XMCA XMNA XMNB XMCB XMKB XMB0 XMB1 XMB6}
-     {XMB4 XMB5 XMFA XMFB XMFT XMFG XMFF XMQ0a XMQ0b XMQ0c XMQ0d XMQ1a XMQ1b XMQ1c XMQ1d
-      XMQ2n XMQ2p XMQ3n XMQ3p XMQ4n XMQ4p XMQ5n XMQ5p XMQSa XMQSb XMQSc XMQSd XMQRa XMQRb XMQRc XMQRd
-      XMQTa XMQTb XMQTc XMQTd XMQUn XMQUp}}
+     {XMB4 XMB5 XMFA XMFB XMFT XMFG XMFF}}
     {{XMSA XMSB | XMPA XMPB XMB2 XMB3 XMB7 XMB8 XMFC XMFD XMFE}
-     {XMOAn XMOAp XMOCn XMOCp XMHAn XMHAp XMHBp XMHBn XMODp XMODn XMOBp XMOBn XMQ6n XMQ6p XMQ7n XMQ7p XMQ8n XMQ8p XMQ9n XMQ9p}}
-    {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRA3 XMRA4 XMRA5 XMRA6 XMRA7 XMRA8 XMRB8 XMRB7 XMRB6 XMRB5 XMRB4 XMRB3 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn XMGSn XMGSp}
+     {XMOAn XMOAp XMOCn XMOCp XMHAn XMHAp XMHBp XMHBn XMODp XMODn XMOBp XMOBn}}
+    {{XMGAn XMGAp XMGCn XMGCp XMZAn XMZAp XMRA1 XMRA2 XMRA3 XMRA4 XMRA5 XMRA6 XMRA7 XMRA8 XMRB8 XMRB7 XMRB6 XMRB5 XMRB4 XMRB3 XMRB2 XMRB1 XMZBp XMZBn XMGDp XMGDn XMGBp XMGBn}
      {XMZI1n XMZI1p XMZI2n XMZI2p XMHI1n XMHI1p XMHI2n XMHI2p XMDTn XMDTp XMD1n XMD1p XMD2n XMD2p XMD3n XMD3p XRSA XRSB}}
 }
 

@@ -20,7 +20,7 @@ SIDES = {
           "ports": {"sumn": "node", "gainn": "gain", "rawn": "raw",
                     "sump": "other_sum", "gainp": "other_gain", "rawp": "other_raw"}},
 }
-SHARED = ["demp", "demn", "feed0", "feed0b", "feed1", "feed1b", "resetb", "resetd", "vdd", "vss"]
+SHARED = ["demp", "demn", "phase0", "phase1", "resetb", "resetd", "vdd", "vss"]
 PFET = "sky130_fd_pr__pfet_01v8_lvt W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42"
 
 
@@ -48,7 +48,7 @@ def replica(side, couplings):
     for stage in (1, 2, 3):
         nets[spec["inner"] + str(stage)] = "e%d" % stage
     lines = [".subckt summing_paths_%s node gain raw other_sum other_gain other_raw "
-             "demp demn feed0 feed0b feed1 feed1b resetd resetb vdd vss" % side,
+             "demp demn phase0 phase1 resetd resetb vdd vss" % side,
              "XZn node resetd raw vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 "
              "pd=4.58 ps=4.58 $ as XMZ%sn" % spec["name"],
              "XZp node resetb raw vdd sky130_fd_pr__pfet_01v8_hvt W=2 L=0.35 ad=0.58 as=0.58 "

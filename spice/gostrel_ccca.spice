@@ -96,61 +96,18 @@ XMZI2n resetd resetb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 
 XMZI2p resetd resetb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four small gates
 
 * Chop buffer
-* The two phase lines switch the output chopper's nfets and pfets and start the
-* feedback lines. The taper is strong and the pfets wide to keep both lines
-* together at ss, -20 C.
+* The two phase lines switch the feedback chopper's nfets and pfets, so any skew
+* between them lets the gain capacitor's far plate lag the DAC plates at a chop
+* edge and throws the summing nodes. The taper is strong and the pfets wide to
+* keep both lines together at ss, -20 C.
 XMDTn chopmid chop vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the phase 1 driver and the taper
 XMDTp chopmid chop vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the phase 1 driver and the taper
-XMD1n phase1 chopmid vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the output chopper
+XMD1n phase1 chopmid vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
 XMD1p phase1 chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ three times the nfet, so the line rises as fast as it falls at ss, -20 C
 XMD2n chopbuf chopmid vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ strong taper, so phase 0 trails phase 1 by little
 XMD2p chopbuf chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ strong taper, so phase 0 trails phase 1 by little
-XMD3n phase0 chopbuf vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the output chopper
+XMD3n phase0 chopbuf vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ drives one clock line of the choppers
 XMD3p phase0 chopbuf vdd vdd sky130_fd_pr__pfet_01v8 W=30 L=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ three times the nfet, so the line rises as fast as it falls at ss, -20 C
-
-* Feedback lines with a gap
-* Two cross-coupled NOR gates make the gap: each line waits for the other to fall
-* through two slow inverters. The short lasts only while the falling line's first
-* slow stage has not turned, so it always ends a slow stage before the other
-* phase comes on and never joins the two demodulated outputs.
-XMQ0a gap0m chop vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pfets of a NOR, wide to rise as fast as it falls
-XMQ0b gap0 late1 gap0m vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pfets of a NOR, wide to rise as fast as it falls
-XMQ0c gap0 chop vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops phase 0 at once when chop rises
-XMQ0d gap0 late1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds phase 0 off while phase 1 is on
-XMQ1a gap1m chopmid vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pfets of a NOR, wide to rise as fast as it falls
-XMQ1b gap1 late0 gap1m vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pfets of a NOR, wide to rise as fast as it falls
-XMQ1c gap1 chopmid vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops phase 1 at once when chop falls
-XMQ1d gap1 late0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds phase 1 off while phase 0 is on
-XMQ2n late0m gap0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, sets the gap
-XMQ2p late0m gap0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, sets the gap
-XMQ3n late0 late0m vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, sets the gap
-XMQ3p late0 late0m vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, sets the gap
-XMQ4n late1m gap1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, sets the gap
-XMQ4p late1m gap1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, sets the gap
-XMQ5n late1 late1m vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, sets the gap
-XMQ5p late1 late1m vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long and narrow, sets the gap
-XMQ6n feed0b gap0 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the phase 0 pfets of the feedback chopper
-XMQ6p feed0b gap0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the phase 0 pfets of the feedback chopper
-XMQ7n feed0 feed0b vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the phase 0 nfets of the feedback chopper
-XMQ7p feed0 feed0b vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives the phase 0 nfets of the feedback chopper
-XMQ8n feed1b gap1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the phase 1 pfets of the feedback chopper
-XMQ8p feed1b gap1 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the phase 1 pfets of the feedback chopper
-XMQ9n feed1 feed1b vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the phase 1 nfets of the feedback chopper
-XMQ9p feed1 feed1b vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ drives the phase 1 nfets of the feedback chopper
-XMQSa shortam gap0 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR of phase 0's line and its first slow stage, high in the first half of the gap
-XMQSb shorta late0m shortam vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ NOR of phase 0's line and its first slow stage, high in the first half of the gap
-XMQSc shorta gap0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR of phase 0's line and its first slow stage, high in the first half of the gap
-XMQSd shorta late0m vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NOR of phase 0's line and its first slow stage, high in the first half of the gap
-XMQRa shortcm gap1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same for phase 1
-XMQRb shortc late1m shortcm vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the same for phase 1
-XMQRc shortc gap1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same for phase 1
-XMQRd shortc late1m vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the same for phase 1
-XMQTa shortbm shorta vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NOR of both halves drives the short's pfet
-XMQTb shortb shortc shortbm vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ NOR of both halves drives the short's pfet
-XMQTc shortb shorta vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of both halves drives the short's pfet
-XMQTd shortb shortc vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NOR of both halves drives the short's pfet
-XMQUn shortd shortb vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the short's nfet
-XMQUp shortd shortb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the short's nfet
 
 * Output chopper
 XMOAn rawn phase0 demp vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
@@ -163,21 +120,16 @@ XMODn rawn phase1 demn vss sky130_fd_pr__nfet_01v8_lvt W=70 L=0.15 ad=20.3 as=20
 XMODp rawn phase0 demn vdd sky130_fd_pr__pfet_01v8_lvt W=70 L=0.35 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ half of 300 ohm at the slow corner
 
 * Feedback chopper
-* Each gain capacitor's far plate follows the raw output of its own side, so it
-* swings by the whole differential output at a chop edge. The feedback lines open
-* both sides for a gap after each chop edge, and a switch across the two far plates
-* meets them halfway in that gap, so the OTA has only half the charge to return
-* within the hold.
-XMGAn gainp feed0 demn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGAp gainp feed0b demn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGBn gainn feed0 demp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGBp gainn feed0b demp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGCn gainp feed1 demp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGCp gainp feed1b demp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGDn gainn feed1 demn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGDp gainn feed1b demn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
-XMGSn gainp shortd gainn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the chopper, so the far plates meet within the gap
-XMGSp gainp shortb gainn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as the chopper, so the far plates meet within the gap
+* Each gain capacitor follows the demodulated output of its own phase, so at a
+* chop edge it meets a plate that already holds the right charge.
+XMGAn gainp phase0 demn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGAp gainp phase1 demn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGBn gainn phase0 demp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGBp gainn phase1 demp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGCn gainp phase1 demp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGCp gainp phase0 demp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGDn gainn phase1 demn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
+XMGDp gainn phase0 demn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sub-ns time constant with C_GAIN
 
 * Hold buffer
 XMHI1n holdb hold vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ turns the nfets off first
