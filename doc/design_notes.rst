@@ -170,9 +170,97 @@ Channel transfer bends in the running CCCA
    by hand at tt with its hold pulse three MCLK cycles long instead of one. At +FS the
    26-period mean moved from 1423.6 to 1432.2 mV (-1.14 to -0.54 % of the level) and at
    +0.5 FS from 717.1 to 715.1 mV (-0.40 to -0.68 %), so the cubic fell from about
-   -0.99 % to +0.19 % and the linear part grew. The logic still holds for one cycle. A
-   longer hold, or a smaller chop-edge kick, is the next step; neither is in the
-   design yet.
+   -0.99 % to +0.19 % and the linear part grew. The specification's dead-band is one
+   MCLK cycle, so the logic keeps its one-cycle hold. The ``model`` bench now takes
+   the curvature from a chopped block run (see CCCA curvature from the chopper
+   stopped), and the trials on the dip itself are in Chop-edge dip is slew.
+
+Chop-edge dip is slew
+   The feedback chopper keeps C_GAIN's far plate on the raw output of its own side, and
+   the raw outputs change sign at every chop edge with a code held. Each far plate must
+   therefore swing by the CCCA's full differential output, 0.9 V at +FS and 1.8 V, and
+   the charge for it, C_GAIN times that swing (about 4.3 pC a side with C_GAIN at
+   4.7 pF), is drawn at once from the 2.9 pF reservoir on the demodulated output. The
+   reservoir alone would move the plate only 38 % of the way, so the summing nodes take
+   the rest of the DAC's step as a kick (785 mV at tt in ``ccca_settle``) and the OTA
+   slews. At its operating point at tt each output branch carries 49 uA (309 uA from
+   the folding source less 260 uA from the pair), so a falling output sinks little more
+   than that until the common-mode loop catches up, while a rising one sources up to
+   about 260 uA. Below about half of full scale the OTA returns the charge inside the
+   20 ns hold, and above it the filter sees the rest. The dip's odd part in the
+   ``model`` bench at tt is -0.43 V ns at 0.5 FS, -3.22 V ns at 0.75 FS and -8.84 V ns
+   at FS, about 20 times for twice the code.
+
+   Four trials were run at tt, none of them adopted. Two changed sizes in a
+   hand-edited copy of the netlist of the ``model`` bench's CCCA deck (commit a33cf99),
+   and the model's THD+N comes from each one's frame-mean cubic:
+
+   ==============================================  ==========  ==========  ========  =======
+   Variant                                         Dip at +FS  Frame mean  Cubic     THD+N
+                                                               at +FS
+   ==============================================  ==========  ==========  ========  =======
+   as built (extracted capacitance)                -9.20 V ns  -1.156 %    -0.931 %  -58.6 dB
+   reservoirs of 54 um instead of 38 (5.8 pF)      -7.30 V ns  -0.958 %    -0.712 %  -60.9 dB
+   output branches at 163 uA                       -1.90 V ns  -0.995 %    -0.274 %  -69.1 dB
+   ==============================================  ==========  ==========  ========  =======
+
+   In the last row the folding sources are 462 um wide instead of 308 and both sinks
+   of each side four times as wide. The deck's supply then draws 0.947 mA at the
+   operating point against 0.721 mA, and the branches' lower output resistance cuts
+   the held gain at +FS from -0.43 to -0.93 % of full scale.
+
+   The third trial, on the schematic CCCA, moved the feedback chopper to the
+   summing-node side of C_GAIN, so that the far plates stay on the demodulated outputs
+   and C_GAIN's charge flips by swapping the near plates. The bias element was returned
+   to the raw outputs and nothing else was changed. It read +FS right before its first
+   chop edge (915.7 mV, as the unchanged schematic), but the edge threw the summing
+   nodes to 0.08 and 1.68 V within 0.5 ns, and the output railed for the rest of the
+   run. The plate drivers, which are slowed to match the far-plate path, and the phase
+   lines were not reworked for it. The fourth trial is the three-cycle hold in the
+   agreement deck above, which the one-cycle dead-band of the specification does not
+   allow.
+
+   The fifth trial worked and was built into the drawn CCCA (commit a22a800), then
+   taken out again. It gives the feedback chopper its own lines with a gap after each
+   chop edge, and a switch joins the two far plates in the first half of the gap. The
+   far plates sit at VCM - x and VCM + x before the edge and meet at VCM, so half of
+   the charge moves from one gain capacitor to the other, and the reservoirs and the
+   OTA return only the other half. Two cross-coupled NOR gates made the gap, each line
+   waiting for the other to fall through two slow inverters of L = 1 um,
+   and the short was the NOR of the falling line and its first slow stage, so it ended
+   one slow stage before the incoming phase came on. With L = 2 um the wiring of the
+   drawn CCCA stretched the gap to 5 ns at tt. The 34 devices grew the drawn CCCA from
+   281.69 x 383.97 um to 299.69 x 406.37 um, and its extraction from 484 to 822
+   capacitors. In the local CI run on it the model read:
+
+   ==========================  ======  =======  ======  ======
+   Figure                      tt      ss_cold  ss_hot  ff_hot
+   ==========================  ======  =======  ======  ======
+   frame-mean cubic (% FS)     -0.052  +0.013   -0.061  -0.092
+   THD+N at -3 dBFS (dB)       -82.30  -86.73   -80.78  -78.14
+   ==========================  ======  =======  ======  ======
+
+   At ff_hot what is left is the CCCA's curvature with the chopper stopped. The
+   summing nodes' kick kept its size, half the DAC's step during the gap (842 mV at
+   tt against 785, 926 mV at ff_hot against 855), and their junction margin in
+   ``ccca_settle`` fell from 119 to 80 mV at tt and from 88 to 50 mV at ss_hot. The
+   incoming feedback phase came 4.2 to 8.3 ns after the hold opened, and settling
+   after the dead-band fell from 48.9 to 28.7 ns at tt. The model's agreement with its
+   transistor hold read +0.11, +0.16, -0.12 and -0.11 %.
+
+   The cost was in the whole-channel runs. ``wake`` took 37.1, 35.9, 33.9 and 33.0
+   CPU-minutes at the four corners against 29.6, 28.7, 27.4 and 26.3, ``function``
+   39.4 to 43.1 at the three corners that finished, and the CI run took 77 min 51 s.
+   On the 16 us slice of the whole channel at tt the iterations and accepted time
+   points hardly moved (151,671 against 151,302 iterations, 26,722 against 26,720
+   points) while the slice took 15.20 against 13.87 CPU-minutes, so the extra time
+   goes into evaluating the added devices and capacitors at every iteration. The
+   slices ran two at a time beside the end of the CI run, so their minutes are
+   lighter loaded than the CI's. ``function`` at tt also stopped on
+   "time reversal in Icarus Shim VPI" at 13.38 us, 120 ns into a frame and away from
+   any chop edge. THD+N at -3 dBFS therefore stays open (pending ``thd_n_stretch``)
+   until the change can be drawn with fewer crossing nets and the whole-channel runs
+   can carry it.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the
@@ -632,6 +720,26 @@ CCCA staircase drifting with the chopper stopped
    held, and at ff_hot it moved the output by 0.32 % of full scale over about 2 us.
    Each code of ``benches/model_ccca_transfer.sp`` is now followed by idle, and the
    offset that idle reads is subtracted.
+
+CCCA curvature from the chopper stopped
+   The model's cubic first came from the CCCA's levels with the chopper stopped, which
+   bend by 0.04 % of full scale at tt. The running CCCA loses a dip after each chop
+   edge that grows much faster than the code (see Chop-edge dip is slew), and the
+   model read -84.2 dB of THD+N at tt where the full-scale record implies about
+   -58.6 dB. In ``benches/model_ccca_transfer.sp`` each code now holds for a second
+   slot of ten MCLK cycles, which opens with a hold and a chop edge, and the bench
+   prints the area between the output and its settled level from that hold on. Swapping
+   the two sides turns the edge into phase 1 at one code into the edge into phase 0 at
+   the opposite code, so a frame of phase 0 holds the static level less the opposite
+   code's area over one frame, and the cubic is fitted to those frame means. On
+   a33cf99, before the feedback chopper's change, they read -1.156 % of full scale at
+   +FS and +1.195 % at -FS at tt, against -1.16 % and +1.05 % in the full-scale record,
+   with a cubic of -0.931 %. The bench fails if the output
+   still moves by 0.05 % of full scale in the last 80 ns of a slot, or if the chop edge
+   moves the settled output by 1 %, which a stuck output chopper would. The deck's
+   slots were cut from 14 to 10 MCLK cycles, which left the tt cubic at -0.931 %
+   (-0.934 % with 14), and the deck takes 107.3 CPU-seconds at tt against 88.7 before
+   (``signoff sim`` of the ``model`` bench on a33cf99 and 2e65bf1).
 
 Amplifier bandwidth as printed by opamp_ac
    ``opamp_ac`` prints the gain times frequency at 1 MHz as its gain-bandwidth; the

@@ -311,17 +311,18 @@ devices with the capacitance extracted from its drawn layout.
        +0.5 FS, -0.74 % at +FS), and a model without that curvature would report a
        THD+N the transistors cannot reach.
      - serious
-     - The model bench fits the CCCA's own static transfer at nine codes from a
-       block run at every corner and hands its cubic to the model. The CCCA alone is
-       linear within 0.04 % of full scale after its gain (-0.43 % of full scale at
-       +FS at tt). ``make full-scale`` now records the CCCA's output beside the
-       channel's. On dd78853 at tt the channel reads +1.02 % FS at -FS and -1.15 % FS
-       at +FS, and the CCCA's output follows it within 0.1 % at all eight levels, so
-       the running CCCA bends the transfer (a cubic of about -0.93 % of full scale),
-       which its chopper-stopped run does not show. Open: the model still takes the
-       static cubic. With the full-scale cubic it reads -58.6 dB of THD+N at tt
-       against -84.2 dB.
-     - ``model`` at every corner (the CCCA's levels printed, ``thdn_db``); ``make
+     - ``make full-scale`` records the CCCA's output beside the channel's. On
+       dd78853 at tt the channel reads +1.02 % FS at -FS and -1.15 % FS at +FS, and
+       the CCCA's output follows it within 0.1 % at all eight levels, while the CCCA
+       with its chopper stopped bends by 0.04 % of full scale. The bend is the OTA
+       slewing past the one-cycle hold after each chop edge to swing C_GAIN's far
+       plates. The model bench now takes each code through a chop edge and fits the
+       model's cubic to the frame means, dip included (a cubic of -0.93 % of full
+       scale and -58.6 dB of THD+N at tt on a33cf99). Open: the CCCA still bends. A
+       feedback chopper with a gap and a far-plate short took the model to -82.3 dB
+       at tt, but made every whole-channel run about a quarter slower and was taken
+       out again (see the design notes).
+     - ``model`` at every corner (the CCCA's frame means, ``thdn_db``); ``make
        full-scale`` (79.9 CPU-minutes at tt); pending ``thd_n_stretch``
 
 Cases found while building the model

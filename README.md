@@ -130,9 +130,10 @@ the A-weighting, THD+N and the harmonics are in `measure/audio.py`, and the clas
 loop's phase margin in `measure/loop_margin.py`, each with its tests.
 
 The `model` bench (`scripts/model_bench.tcl`) simulates the blocks at the corner
-first: the CCCA's static transfer with the chopper stopped at nine codes (fitted as
-k1 c + k2 c^2 + k3 c^3), its settling, the fine-to-coarse weight, the noise of the
-CCCA, the filter resistors and the first amplifier from `.noise` (an estimate, because
+first: the CCCA's transfer at nine codes, each held with the chopper stopped and then
+taken through one chop edge (the cubic k1 c + k2 c^2 + k3 c^3 is fitted to the frame
+means, the dip after the chop edge included), its settling, the fine-to-coarse
+weight, the noise of the CCCA, the filter resistors and the first amplifier from `.noise` (an estimate, because
 ngspice has no periodic noise analysis), the filter's resistors and capacitors, the
 triangle's amplitude, the comparator and bridge delays, the switch resistance and the
 filter's transfer from the bridge to its outputs. The loop gain is that transfer
@@ -144,11 +145,11 @@ Read a model figure with what the model leaves out:
 
 - Unit capacitors match exactly, so DEM has nothing to shape. Only the fine-to-coarse
   ratio departs from ideal.
-- The CCCA is a static cubic transfer with one settling time constant and white
-  output noise. Its offset, chop ripple, charge injection, hold droop and 1/f noise
-  are absent. The cubic comes from its run with the chopper stopped, while the
-  running CCCA in the whole channel bends about twenty times more (see Full scale),
-  so the model's THD+N is optimistic.
+- The CCCA is a cubic transfer with one settling time constant and white output
+  noise. The cubic holds the frame means of held codes, so the dip after each chop
+  edge is spread evenly over the frame, and the part of the dip that depends on the
+  step from the previous frame's code is left out. Its offset, charge injection, hold
+  droop and 1/f noise are absent.
 - Noise enters at integrator 1 only: the CCCA, R_in, R_fb and the first amplifier,
   each white at its density. R2, the second amplifier, the triangle, the comparators,
   the bias and the logic are silent.
@@ -279,15 +280,20 @@ moved by at most 0.13 % FS in its last frame. The channel's error follows the CC
 output at every level, so the transfer bends in the CCCA as it runs in the channel,
 chopped and held, and the class-D loop adds almost nothing. Fitted to the levels at
 0.5 and 1.0 FS, its odd part is a linear -0.16 % with a cubic of about -0.93 % of
-full scale. The CCCA's own static transfer
-with the chopper stopped, which the `model` bench fits at every corner, reads only
--0.43 % at +FS and +0.41 % at -FS at tt, with a cubic of 0.04 %. The model therefore
-leaves most of the curvature out. With that cubic in place of its own (ccca_k3 = -0.0093 in
-the tt parameter file of the CI run), the model reads -58.6 dB of THD+N at -3 dBFS at tt (third harmonic -58.6 dB), so the
-model's -81.8 to -87.4 dB must not be read as the channel's THD+N (see the pending
-list). Within each frame the CCCA settles nearly linearly, but when the one-cycle hold
+full scale. The CCCA's levels with the chopper stopped read only -0.43 % at +FS and
++0.41 % at -FS at tt, with a cubic of 0.04 %, so the `model` bench also takes each
+code through one chop edge and fits its cubic to the frame means. At tt these read
+-1.156 % at +FS and +1.195 % at -FS, with a cubic of -0.931 % (`signoff sim` of the
+`model` bench on commit a33cf99), and the model reads -58.6 dB of THD+N at -3 dBFS
+there.
+Within each frame the CCCA settles nearly linearly, but when the one-cycle hold
 releases 20 ns after the chop edge its output is still 480 mV low at +FS and 95 mV low
-at +0.5 FS, and the filter integrates that dip for about 40 ns (see the design notes).
+at +0.5 FS, and the filter integrates that dip for about 40 ns. The dip is the OTA
+slewing to swing C_GAIN's far plates after the chop edge. A feedback chopper that
+joins the two far plates in a gap after each chop edge halves that charge, and on
+commit a22a800 it took the model's THD+N at tt from -58.6 to -82.3 dB, but it made
+every whole-channel run about a quarter slower, so it was taken out again (see
+Chop-edge dip is slew in the design notes).
 
 The second part was last run on commit e24af34 at tt (27.7 CPU-minutes for 42.1 us):
 
