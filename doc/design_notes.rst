@@ -248,19 +248,23 @@ Chop-edge dip is slew
    after the dead-band fell from 48.9 to 28.7 ns at tt. The model's agreement with its
    transistor hold read +0.11, +0.16, -0.12 and -0.11 %.
 
-   The cost was in the whole-channel runs. ``wake`` took 37.1, 35.9, 33.9 and 33.0
-   CPU-minutes at the four corners against 29.6, 28.7, 27.4 and 26.3, ``function``
-   39.4 to 43.1 at the three corners that finished, and the CI run took 77 min 51 s.
-   On the 16 us slice of the whole channel at tt the iterations and accepted time
+   The cost was in the whole-channel runs. In the CI run on a22a800 ``wake`` took 37.1,
+   35.9, 33.9 and 33.0 CPU-minutes at the four corners and ``function`` 39.4 to 43.1 at
+   the three corners that finished, and the run took 77 min 51 s. Against the run on
+   944285c (29.6 to 26.3 and 34.7 to 30.9) that looked like a quarter more, but the CI
+   run on 72cf695, with the CCCA as before, took 33.1, 31.2, 29.8 and 28.6 for
+   ``wake`` and 38.1, 38.0, 36.1 and 35.3 for ``function`` and 65 min 34 s, so the
+   machine itself ran about a tenth slower in the later runs, and the change cost 12
+   to 15 %. On the 16 us slice of the whole channel at tt the iterations and accepted time
    points hardly moved (151,671 against 151,302 iterations, 26,722 against 26,720
    points) while the slice took 15.20 against 13.87 CPU-minutes, so the extra time
    goes into evaluating the added devices and capacitors at every iteration. The
-   slices ran two at a time beside the end of the CI run, so their minutes are
-   lighter loaded than the CI's. ``function`` at tt also stopped on
-   "time reversal in Icarus Shim VPI" at 13.38 us, 120 ns into a frame and away from
-   any chop edge. THD+N at -3 dBFS therefore stays open (pending ``thd_n_stretch``)
-   until the change can be drawn with fewer crossing nets and the whole-channel runs
-   can carry it.
+   slices ran two at a time beside the end of the CI run. ``function`` at tt also
+   stopped on "time reversal in Icarus Shim VPI" at 13.38 us, 120 ns into a frame and
+   away from any chop edge, which failed the CI run. The change was taken out for that
+   failed run and its cost, and THD+N at -3 dBFS stays open (pending
+   ``thd_n_stretch``) until it can be drawn with fewer crossing nets and the
+   whole-channel runs can carry it.
 
 Staircase record lost
    The first CI run of ``function`` wrote no record at any corner. The deck derived the

@@ -320,8 +320,9 @@ devices with the capacitance extracted from its drawn layout.
        model's cubic to the frame means, dip included (a cubic of -0.93 % of full
        scale and -58.6 dB of THD+N at tt on a33cf99). Open: the CCCA still bends. A
        feedback chopper with a gap and a far-plate short took the model to -82.3 dB
-       at tt, but made every whole-channel run about a quarter slower and was taken
-       out again (see the design notes).
+       at tt, but made every whole-channel run 12 to 15 % slower, and ``function`` at
+       tt met a co-simulation time reversal, so it was taken out again (see the
+       design notes).
      - ``model`` at every corner (the CCCA's frame means, ``thdn_db``); ``make
        full-scale`` (79.9 CPU-minutes at tt); pending ``thd_n_stretch``
 

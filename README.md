@@ -38,19 +38,19 @@ met or not built stand in `signoff/pending`.
 
 ### Sign-off rows
 
-The figures come from a local run of `.ci/run` on a clean clone of commit 944285c with
+The figures come from a local run of `.ci/run` on a clean clone of commit 72cf695 with
 an empty HOME (`signoff run signoff/gostrel.toml`), with the logic co-simulated in every
-whole-channel run. It ended SIGNOFF OPEN, with every failure on the pending list, and
-the run on 94d97e5, with the same netlists, printed the same figures. Own rows are the
+whole-channel run. It ended SIGNOFF OPEN, with every failure on the pending list. The
+transistor figures repeat those of the run on 944285c, which had the same netlists. Own rows are the
 project's, not the specification's. Model rows come from the real-number
 model on block runs at the corner; every other row comes from transistors.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| dynamic range, A-weighted (model) | at least 88 dB | 92.84 | 92.20 | 90.62 | 92.97 | met |
-| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -84.22 | -87.40 | -81.79 | -84.88 | met in the model only, see Full scale |
+| dynamic range, A-weighted (model) | at least 88 dB | 92.85 | 92.21 | 90.63 | 92.99 | met |
+| THD+N at -3 dBFS (model, stretch) | at most -80 dB | -58.60 | -57.98 | -56.85 | -60.28 | not met, see Full scale |
 | class-D loop phase margin (model) | at least 45 deg | 60.8 | 63.5 | 62.3 | 56.8 | met |
-| model against its transistor hold at +0.5 FS | within 1 % | -0.003 % | +0.66 % | +0.21 % | -0.20 % | met |
+| model against its transistor hold at +0.5 FS | within 1 % | -0.09 % | +0.48 % | +0.04 % | -0.25 % | met |
 | function_typical, worst level error | at most 2 % FS | 0.30 % | | | | met |
 | function, worst level error | at most 2 % FS | 0.30 % | 0.60 % | 0.57 % | 0.26 % | met |
 | gain at +0.5 FS | within 2 % | -0.59 % | -0.94 % | -0.77 % | -0.47 % | met |
@@ -187,15 +187,18 @@ CCCA's floating summing nodes (see the design notes).
 
 | Run | Simulated | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| `function` | 42.1 us | 34.7 | 33.7 | 32.6 | 30.9 |
-| `wake` | 36.2 us | 29.6 | 28.7 | 27.4 | 26.3 |
+| `function` | 42.1 us | 38.1 | 38.0 | 36.1 | 35.3 |
+| `wake` | 36.2 us | 33.1 | 31.2 | 29.8 | 28.6 |
 
-The CPU-minutes above are from the local CI run on commit 944285c (a clean clone,
+The CPU-minutes above are from the local CI run on commit 72cf695 (a clean clone,
 empty HOME, nothing else on the machine), with sixteen sign-off runs started on the
-eight cores. The three mismatch samples of `wake` took 27.3 to 30.4 CPU-minutes each.
-The run took 58 min 56 s, of which the channel's sign-off took 54 min 50 s and its
-planted faults 2 min 22 s. The run on 94d97e5, with the same netlists and one more
-whole-channel run of the session beside it, took 65 min 12 s, the run on 8293431
+eight cores. The three mismatch samples of `wake` took 30.1 to 33.6 CPU-minutes each.
+The run took 65 min 34 s, of which the channel's sign-off took 59 min 48 s and its
+planted faults 3 min 12 s. The run on 944285c, with the same whole-channel netlists,
+took 58 min 56 s, with `function` at 34.7, 33.7, 32.6 and 30.9 and `wake` at 29.6,
+28.7, 27.4 and 26.3 CPU-minutes, so the same runs took 9 to 14 % more CPU time on
+the later run. The model bench's CCCA deck, which now takes each code through a chop
+edge, adds about 20 CPU-seconds to each of its twelve runs. The run on 8293431 took
 81 min 54 s, and the one on 8d4e82c, before the kick repair, 48 min 38 s.
 The kick repair's slower plate edges, plate resistors and larger reservoirs made each
 whole-channel run 24 to 35 % longer. Under Icarus the model, its fault and the
@@ -292,8 +295,9 @@ at +0.5 FS, and the filter integrates that dip for about 40 ns. The dip is the O
 slewing to swing C_GAIN's far plates after the chop edge. A feedback chopper that
 joins the two far plates in a gap after each chop edge halves that charge, and on
 commit a22a800 it took the model's THD+N at tt from -58.6 to -82.3 dB, but it made
-every whole-channel run about a quarter slower, so it was taken out again (see
-Chop-edge dip is slew in the design notes).
+every whole-channel run 12 to 15 % slower and `function` at tt met a co-simulation
+time reversal, so it was taken out again (see Chop-edge dip is slew in the design
+notes).
 
 The second part was last run on commit e24af34 at tt (27.7 CPU-minutes for 42.1 us):
 
