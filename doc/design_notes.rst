@@ -5,8 +5,8 @@ Each note is a failure met while building the channel, with its cause and the fi
 Figures are schematic simulations at tt unless a corner or the extracted layout is
 named.
 
-Logic co-simulation
--------------------
+Logic and its co-simulation
+---------------------------
 
 Whole channel stalled at time zero
    The channel run made no progress past the first nanosecond. ngspice 45's Icarus
@@ -20,6 +20,17 @@ Logic inputs lost
    PD's release and simultaneous code-pin changes were lost, so the logic stayed in
    reset with unknown codes. The channel's input bridges switch at VDD/2 with a 0.1 ns
    delay, and a run of the logic alone showed every input change arriving.
+
+Outputs unknown with PD high from time zero
+   The Icarus reset test found all 70 logic outputs unknown until the first register
+   clock, about 12 ns, when PD was high from time zero with no edge on it, and hold
+   stayed unknown after the first MCLK edge too. The registers' asynchronous set and
+   resets are edge-triggered in simulation, so a level that is there from the start
+   never reaches them. The reset net is now the OR of PD and its synchronised copy,
+   written as an ``always_comb`` that evaluates once at time zero, and every output is
+   known at 1 ps. Release still waits for the synchroniser. 400 random PD toggles at
+   1 ps phases gave the same outputs on the old and the new logic, and the model's
+   hold record is byte for byte the same.
 
 Whole channel
 -------------

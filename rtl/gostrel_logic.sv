@@ -29,6 +29,7 @@ module gostrel_logic #(
     localparam int WAKE_BITS  = $clog2(WAKE_FRAMES + 1);
 
     logic [1:0]              pd_sync;
+    logic                    pd_synced;
     logic                    active;
     logic [CYCLE_BITS-1:0]   cycle;
     logic                    frame_start;
@@ -54,7 +55,14 @@ module gostrel_logic #(
         else
             pd_sync <= {pd_sync[0], 1'b0};
 
-    assign active = ~pd_sync[1];
+    assign pd_synced = pd_sync[1];
+
+    // Reset on PD itself as well as on its synchronised copy
+    // always_comb runs once at time zero after every register process has started,
+    // so a PD level that is there from time zero resets the registers in simulation
+    // before the first register clock. Release still waits for the synchroniser.
+    always_comb
+        active = ~(pd | pd_synced);
 
     // Frame counter, cycle 0 is the dead-band cycle
     assign frame_start = (cycle == CYCLE_BITS'(FRAME - 1));
