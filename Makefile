@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOGIC_VVP := build/gostrel_logic.vvp
 RTL := rtl/gostrel_logic.sv rtl/gostrel_logic_cosim.sv
 
-.PHONY: all logic cdac layout ccca-extracted layout-plot test signoff check demo full-scale accuracy mismatch crossed-corners lint clean
+.PHONY: all logic flow cdac layout ccca-extracted layout-plot test signoff check demo full-scale accuracy mismatch crossed-corners lint clean
 
-all: logic cdac layout ccca-extracted
+all: logic flow cdac layout ccca-extracted
 
 # Logic for co-simulation
 logic: $(LOGIC_VVP)
@@ -18,6 +18,14 @@ $(LOGIC_VVP): $(RTL)
 
 lint: $(RTL)
 	verilator --lint-only -Wall $(RTL) --top-module gostrel_logic_cosim
+
+# Logic through the stock OpenROAD flow, with its idle power for the wake bench
+LOGIC_POWER := build/flow/logic_power.txt
+
+flow: $(LOGIC_POWER)
+
+$(LOGIC_POWER): rtl/gostrel_logic.sv $(wildcard flow/*) scripts/flow.tcl
+	tclsh scripts/flow.tcl --cores $$(nproc) --power $@ build/flow
 
 # CDAC netlist, generated and committed
 cdac: spice/gostrel_cdac.spice

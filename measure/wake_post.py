@@ -18,7 +18,13 @@ def logic_current_ma(path, vdd):
         for line in stream:
             words = line.split()
             if len(words) == 3 and words[0] == "power_w" and words[1] == "=":
-                return float(words[2]) / vdd * 1e3
+                try:
+                    power = float(words[2])
+                except ValueError:
+                    raise RecordError(f"{path}: power_w is not a number: {words[2]}") from None
+                if not 0 < power < 0.1:
+                    raise RecordError(f"{path}: power_w = {words[2]} is no logic power")
+                return power / vdd * 1e3
     raise RecordError(f"{path}: no 'power_w = ...' line")
 
 
@@ -69,12 +75,14 @@ def main():
     # Idle current, analog from the run and logic from the flow
     analog = window_mean(time, record["isup"], time[-1]) * 1e3
     print(f"idle_analog_ma = {analog:.5f}")
-    if options.logic_power and os.path.exists(options.logic_power):
-        logic = logic_current_ma(options.logic_power, options.vdd)
-        print(f"idle_logic_ma = {logic:.5f}")
-        print(f"idle_ma = {analog + logic:.5f}")
-    else:
-        print(f"wake: idle_ma not given, no logic power report at {options.logic_power}", file=sys.stderr)
+    # The co-simulated logic draws nothing in ngspice, so a missing report is a failure
+    if not options.logic_power:
+        raise RecordError("no logic power report given: pass --logic-power")
+    if not os.path.exists(options.logic_power):
+        raise RecordError(f"no logic power report at {options.logic_power}: run make all first")
+    logic = logic_current_ma(options.logic_power, options.vdd)
+    print(f"idle_logic_ma = {logic:.5f}")
+    print(f"idle_ma = {analog + logic:.5f}")
 
 
 if __name__ == "__main__":

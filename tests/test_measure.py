@@ -231,12 +231,18 @@ def wake_record(time, vout, release=1e-6, unmute=11e-6, vdd=1.8, running=True):
             "reset": np.where(time < unmute, vdd, 0.0)}
 
 
+def power_report(tmp_path, line="power_w = 1.8e-4"):
+    report = tmp_path / "power.txt"
+    report.write_text("logic power, tt_025C_1v80, 49.92 MHz, idle activity\n" + line + "\n")
+    return ("--logic-power", str(report))
+
+
 def test_wake_post_on_a_known_wake(tmp_path):
     time = np.linspace(0, 100e-6, 200001)
     vout = np.where(time >= 12e-6, 0.01, 0.0)
     path = tmp_path / "wake.txt"
     write_record(path, wake_record(time, vout))
-    result = run_post("wake_post.py", str(path))
+    result = run_post("wake_post.py", str(path), extra=power_report(tmp_path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["wake_us"] == pytest.approx(11 + WINDOW * 1e6 * 0.8, abs=0.03)
@@ -245,7 +251,7 @@ def test_wake_post_on_a_known_wake(tmp_path):
     assert found["idle_analog_ma"] == pytest.approx(1.5, rel=1e-4)
     assert found["bridge_cm_ratio"] == pytest.approx(0.5, abs=0.01)
     assert found["bridge_edges"] == 26
-    assert "idle_ma" not in found
+    assert found["idle_logic_ma"] == pytest.approx(0.1, rel=1e-4)
 
 
 def test_wake_post_ignores_a_glitch_ahead_of_the_release(tmp_path):
@@ -253,7 +259,7 @@ def test_wake_post_ignores_a_glitch_ahead_of_the_release(tmp_path):
     vout = np.where(time < 10e-9, 0.087, 0.0)
     path = tmp_path / "wake.txt"
     write_record(path, wake_record(time, vout, release=0.2e-6, unmute=10.6e-6))
-    result = run_post("wake_post.py", str(path))
+    result = run_post("wake_post.py", str(path), extra=power_report(tmp_path))
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     assert found["pop_mv"] < 0.01
@@ -264,7 +270,7 @@ def test_wake_post_fails_when_the_bridge_stays_muted(tmp_path):
     time = np.linspace(0, 40e-6, 80001)
     path = tmp_path / "wake.txt"
     write_record(path, wake_record(time, 0 * time, running=False))
-    result = run_post("wake_post.py", str(path))
+    result = run_post("wake_post.py", str(path), extra=power_report(tmp_path))
     assert result.returncode != 0
     assert "wake_us" not in result.stdout
 
@@ -275,7 +281,7 @@ def test_wake_post_fails_when_reset_never_falls(tmp_path):
     record["reset"] = np.full_like(time, 1.8)
     path = tmp_path / "wake.txt"
     write_record(path, record)
-    assert run_post("wake_post.py", str(path)).returncode != 0
+    assert run_post("wake_post.py", str(path), extra=power_report(tmp_path)).returncode != 0
 
 
 def test_wake_post_adds_the_logic_power(tmp_path):
@@ -284,14 +290,32 @@ def test_wake_post_adds_the_logic_power(tmp_path):
     record = wake_record(time, 0 * time)
     record["isup"] = np.full_like(time, 2e-3)
     write_record(path, record)
-    report = tmp_path / "power.txt"
-    report.write_text("power_w = 1.8e-4\n")
-    found = figures(run_post("wake_post.py", str(path), extra=("--logic-power", str(report))).stdout)
+    found = figures(run_post("wake_post.py", str(path), extra=power_report(tmp_path)).stdout)
     assert found["idle_ma"] == pytest.approx(2.1, rel=1e-4)
+    found = figures(run_post("wake_post.py", str(path), vdd="1.62",
+                             extra=power_report(tmp_path, "power_w = 3.6e-4")).stdout)
+    assert found["idle_ma"] == pytest.approx(2.0 + 0.36 / 1.62, rel=1e-4)
 
 
-def test_wake_post_fails_on_garbled_record():
-    result = run_post("wake_post.py", os.path.join(CASES, "wake_garbled.txt"))
+def test_wake_post_fails_without_the_logic_power(tmp_path):
+    print("a wake record with no flow power report, then with a garbled one")
+    time = np.linspace(0, 36e-6, 72001)
+    path = tmp_path / "wake.txt"
+    write_record(path, wake_record(time, 0 * time))
+    result = run_post("wake_post.py", str(path))
+    assert result.returncode != 0
+    assert "idle_ma" not in result.stdout
+    result = run_post("wake_post.py", str(path), extra=("--logic-power", str(tmp_path / "absent.txt")))
+    assert result.returncode != 0
+    assert "idle_ma" not in result.stdout
+    for line in ("power_w = lots", "power_w 1.8e-4", "power_w = -1e-4", "total = 1.8e-4"):
+        result = run_post("wake_post.py", str(path), extra=power_report(tmp_path, line))
+        assert result.returncode != 0, line
+        assert "idle_ma" not in result.stdout
+
+
+def test_wake_post_fails_on_garbled_record(tmp_path):
+    result = run_post("wake_post.py", os.path.join(CASES, "wake_garbled.txt"), extra=power_report(tmp_path))
     assert result.returncode != 0
     assert "wake_us" not in result.stdout
 
