@@ -7,7 +7,10 @@ Gostrel channel blocks at a held +0.5 FS code, logic timing from sources
 * Frame timing
 * Frame 0 starts 40 ns after PD falls, as the logic's synchroniser allows. Reset
 * falls at frame 2 and the code arrives at frame 3, one frame later, as in the
-* logic. The run ends 4 us after the code arrives plus a 26-period window.
+* logic. The logic holds reset for 8 frames, and a reset to frame 8 read the same
+* window mean within 0.01 mV at ss_cold, so the deck saves those six frames. The
+* window opens 4 us and one frame after the code arrives, because the window one
+* frame earlier, against which settling is judged, must not hold the step's tail.
 .param cycle=20.032n frame={65*cycle} lag=2n edge=0.2n
 .param f0=240.384n
 .param t0={f0+lag} t1={f0+frame+lag} t2={f0+2*frame+lag} t3={f0+3*frame+lag}
@@ -36,7 +39,8 @@ Rtriclk triclk_source triclk 50
 
 * Element bits, register bit XOR chop
 * Coarse 0-15 and fine 32-47 hold ones, coarse 24-31 and fine 48-63 zeros.
-* Coarse 16-23 hold zeros until the code arrives and ones after it.
+* Coarse 16-23 hold zeros until the code arrives and ones after it. Their pattern
+* ends at frame 11, so a run past frame 12 (15.9 us) needs more points.
 Vone one_source 0 PULSE({vdd} 0 {t0} {edge} {edge} {frame-edge} {2*frame})
 Rone one_source one 50
 Vzero zero_source 0 PULSE(0 {vdd} {t0} {edge} {edge} {frame-edge} {2*frame})
@@ -89,9 +93,14 @@ let cycle = 20.032e-9
 let frame = 65*cycle
 let arrival = 240.384e-9 + 3*frame + 2e-9
 let window = 260*cycle
-let stop = arrival + 4e-6 + window
+let stop = arrival + 4e-6 + frame + window
 save outp outn vdd
-tran 5n $&stop uic
+
+* Cap the time step at 1 ns
+* At 5 ns the step error at the PWM edges kept the first integrator wandering, and
+* the 26-period mean moved by 0.1 to 0.2 % of full scale from frame to frame
+* however long the code was held.
+tran 1n $&stop uic
 
 * Window means over 26 PWM periods, and one frame earlier
 let supply = v(vdd)[0]
@@ -117,6 +126,9 @@ echo "transistor_earlier_mv = $&earlier_mv"
 echo "transistor_moved_pct = $&moved_pct"
 echo "expected_mv = $&expected_mv"
 echo "output_common_share = $&common_share"
+
+* Report the simulator's CPU time
+shell sh $ROOT/measure/cpu_time.sh
 quit
 .endc
 .end

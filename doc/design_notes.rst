@@ -32,6 +32,41 @@ Outputs unknown with PD high from time zero
    1 ps phases gave the same outputs on the old and the new logic, and the model's
    hold record is byte for byte the same.
 
+Logic flow
+----------
+
+Register clock timed with a latency range
+   The delay cell puts the register clock 1 to 3 ns behind MCLK. Timed as one clock
+   with a source latency of 1 to 3 ns, every path between two registers on that clock
+   got 2 ns of false hold error, because OpenSTA removes no reconvergence pessimism
+   from a source latency range. Once the tree is built, the register clock is two
+   physically exclusive clocks on its port, one at each end of the range.
+
+Two clocks on one port stop the tree builder
+   CTS-0114 stopped the flow with both register clocks defined. The constraints
+   create the second one only once the tree is built, the flow skips its own repair
+   after the tree, and a post-tree script reads the constraints again and repairs.
+
+Hold repair out of buffers
+   The codes come from registers on MCLK and reach registers on the register clock,
+   up to 3 ns later, so they need almost 3 ns of hold delay at the fast corner into
+   64 registers. The repair stopped at its default allowance of buffers (RSZ-0060)
+   and runs with ``-max_buffer_percent 100``. It inserts 159 delay cells, which cost
+   about 9 ns of setup at the slow corner and leave 1.39 ns. A multicycle hold on the
+   codes, which change only once a frame, would save them, but it was not taken,
+   because it would rest on the code source keeping the FRAME handshake.
+
+Clock tree power
+   With the flow's default clkbuf_16 the tree drew 199 uW at idle. Built from
+   clkbuf_2 and clkbuf_4 it draws 97 uW, and the logic 321 uW in all (0.18 mA at
+   1.8 V). The budget of about 0.11 mA left out that 85 registers take about 41 fJ each per
+   clock cycle in the kit's data, 0.097 mA before the tree.
+
+Activity for the power report
+   OpenSTA's ``read_vcd`` matches pin names, not net names, so the gate-level idle run
+   dumps the cells' pins. Icarus 13's ``$isunknown`` of a concatenation returned 1
+   with every bit known, so that run checks for unknowns with a reduction XOR.
+
 Whole channel
 -------------
 
@@ -713,6 +748,18 @@ Power-down current read during start-up
    in the bridge's high-side switches and 46 uA in the CDAC drivers, and 147 uA in
    the local CI run on commit 2472f04.
 
+Power-down current by block
+   ``power_down_split`` puts each block on its own supply in the power-down state and
+   adds up to the whole channel's figure within 0.01 % (113.1 uA at ff_hot, 1.68 uA at
+   tt, on commit fe710c9). At ff_hot 102.9 uA is channel leakage of the bridge's two
+   high-side pfets, whose gates are fully off, and the earlier 46 uA in the CDAC's
+   plate drivers is down to 3.5 uA. Open: the stretch row of 1 uA needs a supply
+   switch or another switch device in the bridge. At tt 1.37 uA of the 1.68 uA is the
+   triangle's amplifier, because nothing holds its first stage in power-down, so the
+   output pfet's gate floats near 1.4 V and leaks through the DC-holding resistors and
+   R_T into the clock buffer that holds its input low. A pull-up on that gate in
+   power-down would remove it, and was not built.
+
 Comparator input range
    At a full-scale crossing one input pair sits near VCM + 0.36 V and the other near
    VCM - 0.36 V, so no single-polarity pair covers both at ss_cold. The comparator has
@@ -755,6 +802,27 @@ CCCA curvature from the chopper stopped
    slots were cut from 14 to 10 MCLK cycles, which left the tt cubic at -0.931 %
    (-0.934 % with 14), and the deck takes 107.3 CPU-seconds at tt against 88.7 before
    (``signoff sim`` of the ``model`` bench on a33cf99 and 2e65bf1).
+
+Agreement window moved with the time-step cap
+   The agreement's transistor window moved 0.20 % of full scale in its last frame at
+   ss_cold and 0.09 % at tt, downward, where the bound is 0.08 %. Bias, VCM, the
+   CCCA's common mode and its hold capacitors had settled within 0.02 mV, and a reset
+   of the logic's 8 frames instead of the deck's 2 read the same mean within 0.01 mV.
+   What moved was the first integrator: at a fixed phase its output jumped by 3 to
+   8 mV from one chop period to the next, with no trend, 30 us after the code too. The
+   5 ns step cap left that much step error at the PWM edges. On a scratch copy at
+   ss_cold the last-frame change read 0.083 % rms (0.22 % at most) with the 5 ns cap,
+   0.054 % with 2 ns, 0.020 % with 1 ns and 0.020 % with 0.5 ns, and tighter reltol
+   and trtol at the 5 ns cap did not help unless both were tightened, at 3.6 times the
+   CPU time of the 1 ns cap. At ss_hot the window one frame earlier also held the
+   tail of the code step (a time constant of about 0.65 us). The deck now caps the
+   step at 1 ns and opens its window one frame later, and the bench fails where the
+   window moves by more than 0.08 %. It reads +0.022, +0.018, +0.034 and -0.007 % at
+   tt, ss_cold, ss_hot and ff_hot, and the agreement +0.070, +0.306, +0.075 and
+   -0.085 % (``signoff sim`` of ``agreement`` on commit 2fdf855 with the mended deck).
+   The deck takes about 80 CPU-seconds a corner on a quiet machine, twice as long as
+   before. The whole-channel decks keep the 5 ns cap, so their window means may carry
+   the same frame-to-frame noise (see the pending list).
 
 Amplifier bandwidth as printed by opamp_ac
    ``opamp_ac`` prints the gain times frequency at 1 MHz as its gain-bandwidth; the
@@ -861,3 +929,113 @@ Extracted gain 2.3 % low
    The undrawn CDAC units and the gain bench's input units now carry the same estimate,
    so the ratio is compared like for like, and ``ccca_gain`` reads -0.33 % at tt and
    -0.41 % at ff_hot on the extracted layout.
+
+Run records
+-----------
+
+These records moved here from the README as the channel grew. Each names its commit
+and run, and none of them is repeated by CI.
+
+Whole-channel CPU time in CI
+   The decks add KLU, loose truncation and convergence tolerances and a 5 ns step cap
+   (``benches/channel_speed.inc``), and each prints its CPU time as ``cpu_minutes``.
+   Device bypass would save about a third more, but it loses charge on the CCCA's
+   floating summing nodes (see Device bypass broke charge conservation). In the
+   local CI run on commit 72cf695 (a clean clone, empty HOME, sixteen sign-off runs
+   started on the eight cores) the whole-channel runs took:
+
+   ==========  ==========  ======  =======  ======  ======
+   Run         Simulated   tt      ss_cold  ss_hot  ff_hot
+   ==========  ==========  ======  =======  ======  ======
+   function    42.1 us     38.1    38.0     36.1    35.3
+   wake        36.2 us     33.1    31.2     29.8    28.6
+   ==========  ==========  ======  =======  ======  ======
+
+   The three mismatch samples of ``wake`` took 30.1 to 33.6 CPU-minutes each. That
+   run took 65 min 34 s, of which the channel's sign-off took 59 min 48 s and its
+   planted faults 3 min 12 s. The run on 944285c, with the same whole-channel
+   netlists, took 58 min 56 s, with ``function`` at 34.7, 33.7, 32.6 and 30.9 and
+   ``wake`` at 29.6, 28.7, 27.4 and 26.3 CPU-minutes, so the same runs took 9 to 14 %
+   more CPU time in the later run. The model bench's CCCA deck, which takes each code
+   through a chop edge, adds about 20 CPU-seconds to each of its twelve runs. The run
+   on 8293431 took 81 min 54 s, and the one on 8d4e82c, before the kick repair,
+   48 min 38 s. The kick repair's slower plate edges, plate resistors and larger
+   reservoirs made each whole-channel run 24 to 35 % longer. Under Icarus the model,
+   its fault and the agreement bench took about 70 CPU-minutes, and under Verilator
+   the model takes about 40 CPU-seconds a corner. Sign-off starts twice as many runs
+   as there are cores, so the mismatch samples start in the first seven minutes
+   instead of after 23.
+
+Whole-channel CPU time depends on the load
+   On commit 03cf7c4, beside two to four other single-thread jobs (a load average of
+   2 to 3 on eight cores), ``signoff sim`` of ``function`` at tt took 9.83 CPU-minutes for 42.1 us
+   and of ``wake`` at tt 8.13 for 36.2 us, with exactly the figures of the CI run on
+   72cf695 (gain -0.5933 %, worst level 0.2966 %, idle 1.6697 mA analog). The same
+   decks took 38.1 and 33.1 CPU-minutes there with sixteen runs on eight cores. A
+   pure-Python loop slowed by at most 1.6 times with eight copies at once, so the
+   fourfold rise is not the sharing of cores alone. Whether the simulator then waits
+   on the shared cache or on memory was not measured. On a lightly loaded machine the
+   channel meets the budget of 15 CPU-minutes per 40 us, and inside CI it does not.
+
+Held +0.5 FS at default tolerances
+   ``make accuracy`` runs the held +0.5 FS (``hold``, 22.4 us) with the decks'
+   options and again at ngspice's default tolerances with a 1 ns step cap. On commit
+   f229fe8 at tt the settled 26-period window reads 716.53 mV with the options and
+   716.14 mV at the defaults, 0.39 mV or 0.027 % of full scale apart.
+
+Full scale at +FS, -FS and code 1.125
+   The second part of ``make full-scale`` was last run on commit e24af34 at tt
+   (27.7 CPU-minutes for 42.1 us):
+
+   ==========  ==========  ===========  =========  ====================
+   Level       Expected    Window mean  Error      Moved in last frame
+   ==========  ==========  ===========  =========  ====================
+   -FS         -1440.0 mV  -1430.4 mV   +0.66 % FS +0.004 % FS
+   +FS         1440.0 mV   1429.4 mV    -0.74 % FS +0.032 % FS
+   code 1.125  1620.0 mV   1604.9 mV    -1.05 % FS -0.148 % FS
+   ==========  ==========  ===========  =========  ====================
+
+   Code 1.125 follows +FS, because stepped straight from -FS the bridge clips at
+   100 % duty for two frames and the level is still moving in its window (see Full
+   scale clips after a step from -FS). The eight-level run on dd78853 took
+   79.9 CPU-minutes at tt, and its levels are in the datasheet.
+
+Planted faults
+   Each planted fault is a patch in ``tests/faults/`` that sign-off applies to a copy
+   of the project. The missing via on one C_GAIN top-plate strap
+   (``signoff/ccca.toml``) is caught by LVS. The start-up device of the bias wired to
+   the buffered power-down line makes ``bias_startup`` read 30 us at tt, ss_cold and
+   ss_hot and 6.5 us at ff_hot. The loop filter's feedforward capacitor drawn with
+   two units a side instead of seven moves the filter zero from about 240 kHz to
+   830 kHz, and the model's class-D loop phase margin falls to 22.4, 25.3, 25.7 and
+   19.1 deg at tt, ss_cold, ss_hot and ff_hot against the 45 deg row (``signoff sim``
+   on a patched copy of the netlists before the CDAC and reservoir changes, which the
+   loop margin does not depend on). The coarse rotation wrapping from element 30
+   leaves element 31 on its loaded state for the whole frame with the line count still
+   right, and the logic bench reports 4516 failures on it (first: the coarse register
+   moved by more than one element in cycle 16).
+
+Block figures at tt
+   Each figure is from the schematic at tt (the CCCA with its extracted capacitance),
+   printed by ``signoff sim signoff/gostrel.toml BENCH --corner tt`` on the netlists
+   of commit 6b0523d for gostrel_ccca, and of 2472f04 or earlier where a block has
+   not changed since.
+
+   ========================  ====================  ==========================================
+   Block                     Bench                 Figures at tt
+   ========================  ====================  ==========================================
+   gostrel_clock, cdac       ``frame_timing``      hold opens 1.64 ns after the MCLK pin edge,
+                                                   element and chopper edges 1.45 to 1.73 ns
+                                                   after the hold, plate edges 77 ps
+   gostrel_ccca              ``ccca_offset``       4.9 mV raw offset for 5 mV of pair offset,
+                                                   chopper stopped, output common mode 18 mV
+                                                   below VCM, tail 179 mV above saturation
+   gostrel_opamp             ``opamp_ac``          73.2 dB, 36.3 MHz, 33.6 nV/rtHz at 1 kHz,
+                                                   219 uA
+   gostrel_triangle          ``triangle_amp``      peak differential 0.496 VDD
+   gostrel_comparator        ``comparator_delay``  2.05 ns rising and 1.51 ns falling at full
+                                                   scale
+   gostrel_bridge            ``bridge_switch``     2.1 Ohm (pfet), 2.0 Ohm (nfet), dead time
+                                                   1.3 to 1.5 ns, 71 uA switching
+   gostrel_bias              ``bias_start``        10 uA a branch, 0.57 us start-up
+   ========================  ====================  ==========================================

@@ -159,6 +159,8 @@ proc solve {matrix vector} {
 set benches {model_filter model_noise model_pwm model_loop model_ccca_transfer}
 if {$mode eq "agreement"} {
     lappend benches agreement_hold
+    # Let the hold deck find its CPU-time probe, because only signoff's own decks get $ROOT filled in
+    set env(ROOT) $root
 }
 foreach bench $benches {
     run_deck $bench
@@ -408,10 +410,27 @@ require {abs($model_expected_mv/$expected_mv - 1) < 1e-3} \
     "the model expects $model_expected_mv mV against the transistors' $expected_mv mV"
 require {abs($transistor_mv) > 0.1*$expected_mv} "agreement_hold: the transistor hold reads $transistor_mv mV"
 set gain_diff_pct [expr {100*($model_mv - $transistor_mv)/$transistor_mv}]
+set cpu_minutes [figure agreement_hold cpu_minutes]
+progress [format "transistor hold %.3f mV, model %.3f mV, gain difference %+.4f %%, %.2f CPU-minutes" \
+    $transistor_mv $model_mv $gain_diff_pct $cpu_minutes]
+
+# Check that the transistor window has settled
+# The deck's own figure is checked against its two window means, so a deck that
+# compares the wrong windows or scales by the wrong full scale fails here.
+set moved_pct [figure agreement_hold transistor_moved_pct]
+set recomputed [expr {100*($transistor_mv - $earlier_mv)/(2*$expected_mv)}]
+require {abs($moved_pct - $recomputed) < 1e-3} \
+    "agreement_hold: transistor_moved_pct is $moved_pct, but its window means give $recomputed"
+puts [format "transistor_moved_pct = %.4f" $moved_pct]
+progress [format "transistor window moved %+.4f %% FS in its last frame" $moved_pct]
+require {abs($moved_pct) <= 0.08} \
+    "agreement_hold: the transistor window still moves by $moved_pct % FS in its last frame, more than 0.08 %"
+
 puts "loop_pm_deg = $loop_pm_deg"
 puts "model_hold_mv = $model_mv"
 puts "transistor_hold_mv = $transistor_mv"
 puts "transistor_earlier_mv = $earlier_mv"
 puts "expected_mv = $expected_mv"
+puts "cpu_minutes = $cpu_minutes"
 puts [format "gain_diff_pct = %.4f" $gain_diff_pct]
 exit 0
