@@ -966,16 +966,19 @@ Whole-channel CPU time in CI
    as there are cores, so the mismatch samples start in the first seven minutes
    instead of after 23.
 
-Whole-channel CPU time depends on the load
-   On commit 03cf7c4, beside two to four other single-thread jobs (a load average of
-   2 to 3 on eight cores), ``signoff sim`` of ``function`` at tt took 9.83 CPU-minutes for 42.1 us
-   and of ``wake`` at tt 8.13 for 36.2 us, with exactly the figures of the CI run on
-   72cf695 (gain -0.5933 %, worst level 0.2966 %, idle 1.6697 mA analog). The same
-   decks took 38.1 and 33.1 CPU-minutes there with sixteen runs on eight cores. A
-   pure-Python loop slowed by at most 1.6 times with eight copies at once, so the
-   fourfold rise is not the sharing of cores alone. Whether the simulator then waits
-   on the shared cache or on memory was not measured. On a lightly loaded machine the
-   channel meets the budget of 15 CPU-minutes per 40 us, and inside CI it does not.
+Whole-channel CPU time depends on the machine
+   On commit 03cf7c4, beside two to four other single-thread jobs, ``signoff sim`` of
+   ``function`` at tt took 9.83 CPU-minutes for 42.1 us and of ``wake`` at tt 8.13
+   for 36.2 us, with exactly the figures of the CI run on 72cf695. In the local CI run
+   on 50b2f4f, with sixteen runs on the eight cores and the same whole-channel
+   netlists, ``function`` took 13.41, 12.31, 12.02 and 11.92 CPU-minutes at tt,
+   ss_cold, ss_hot and ff_hot, ``wake`` 11.47, 10.82, 11.00 and 10.07, and the three
+   mismatch samples of ``wake`` 10.42 to 11.40, where the run on 72cf695 had taken 28.6
+   to 38.1. The whole CI run took 26 min 3 s and 175.2 CPU-minutes. The machine of
+   this run is therefore about three times as fast as that of the run on 72cf695,
+   and sixteen runs on its eight cores cost each run about 40 % more CPU time than a
+   light load. At 12.7 CPU-minutes per 40 us at tt, ``function`` meets the budget of
+   15 here, and would not on the earlier machine.
 
 Held +0.5 FS at default tolerances
    ``make accuracy`` runs the held +0.5 FS (``hold``, 22.4 us) with the decks'
@@ -987,13 +990,13 @@ Full scale at +FS, -FS and code 1.125
    The second part of ``make full-scale`` was last run on commit e24af34 at tt
    (27.7 CPU-minutes for 42.1 us):
 
-   ==========  ==========  ===========  =========  ====================
-   Level       Expected    Window mean  Error      Moved in last frame
-   ==========  ==========  ===========  =========  ====================
-   -FS         -1440.0 mV  -1430.4 mV   +0.66 % FS +0.004 % FS
-   +FS         1440.0 mV   1429.4 mV    -0.74 % FS +0.032 % FS
-   code 1.125  1620.0 mV   1604.9 mV    -1.05 % FS -0.148 % FS
-   ==========  ==========  ===========  =========  ====================
+   ==========  ==========  ===========  ===========  ====================
+   Level       Expected    Window mean  Error        Moved in last frame
+   ==========  ==========  ===========  ===========  ====================
+   -FS         -1440.0 mV  -1430.4 mV   +0.66 % FS   +0.004 % FS
+   +FS         1440.0 mV   1429.4 mV    -0.74 % FS   +0.032 % FS
+   code 1.125  1620.0 mV   1604.9 mV    -1.05 % FS   -0.148 % FS
+   ==========  ==========  ===========  ===========  ====================
 
    Code 1.125 follows +FS, because stepped straight from -FS the bridge clips at
    100 % duty for two frames and the level is still moving in its window (see Full

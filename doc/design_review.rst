@@ -363,5 +363,84 @@ the whole-channel runs. Model figures are from block runs at the corner.
      - minor
      - The model stops when power-down does not hold the logic in reset. Unknown
        outputs after reset belong to the logic's Icarus reset test.
-     - ``model`` at every corner; the reset test is not built yet (pending
-       ``logic_reset``)
+     - ``model`` at every corner; ``logic`` (row ``logic_reset``), which found every
+       output unknown for the first 12 ns with PD high from time zero (see the
+       design notes)
+
+Review of the model work
+------------------------
+
+The model work was reviewed by reading the model, its bench, the CCCA and CDAC
+netlists and the design notes, and by rerunning the ``model`` bench at ss_hot and the
+``agreement`` bench at ss_cold and tt from a clean clone. A review of the change
+planned for the chop-edge charge followed (cases 27 to 31).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Case 22: THD+N at -3 dBFS reads -56.9 to -60.3 dB against the -80 dB stretch
+       row, because the OTA slews past the one-cycle hold to swing C_GAIN's far
+       plates at each chop edge.
+     - serious
+     - Open. The charge sharing at the chop edge is the next change to the CCCA.
+     - ``model`` at every corner (``thdn_db``); pending ``thd_n_stretch``
+   * - Case 23: d_cosim cannot abandon a time step, so a rejected step after the
+       logic has run can lose a logic event, and nothing keeps it from happening.
+     - serious
+     - Open, with the charge sharing. Every whole-channel run fails on a reported
+       time reversal meanwhile.
+     - ``function`` and ``wake`` at every corner; pending ``cosim_lost_events``
+   * - Case 24: the agreement's transistor window was not shown settled. Its mean
+       moved 0.20 % of full scale in the last frame at ss_cold and 0.09 % at tt.
+     - minor
+     - The window did not settle because of the deck's 5 ns step cap: the first
+       integrator wandered by 3 to 8 mV from chop period to chop period, while bias,
+       VCM and the CCCA had settled and a reset of 8 frames read the same. The deck
+       caps the step at 1 ns and opens its window one frame later, and now moves
+       +0.022, +0.018, +0.034 and -0.007 % at tt, ss_cold, ss_hot and ff_hot. The
+       whole-channel decks keep the 5 ns cap (pending ``whole_channel_step_cap``).
+     - ``agreement`` at every corner, which now fails where the window moves by more
+       than 0.08 % of full scale in its last frame (figure
+       ``transistor_moved_pct``)
+   * - Case 25: CI took 65 min 34 s before the logic bench, the flow and the charge
+       sharing were added, and a machine with two cores would need several times as
+       long.
+     - serious
+     - ``.ci/run`` prints its CPU time beside its wall time, and the flow runs beside
+       the whole-channel runs. The local CI run on 50b2f4f, with the logic bench, the
+       flow and the longer agreement hold in, took 26 min 3 s and 175.2 CPU-minutes,
+       and its whole-channel runs 10.1 to 13.4 CPU-minutes each, on a machine about
+       three times as fast as that of the run on 72cf695 (see the design notes,
+       Whole-channel CPU time depends on the machine). On two cores 175 CPU-minutes
+       need at least 88 minutes of the 120, by arithmetic (not run). The cost of the whole channel itself
+       is not cut yet, and the charge sharing will add 12 to 15 % to it.
+     - CI's wall and CPU time, printed by ``.ci/run``; pending
+       ``whole_channel_cpu``
+   * - Case 26: the fine-to-coarse weight (0.998 at tt, 1.054 at ss_cold and ss_hot)
+       was measured but not stated in the results.
+     - minor
+     - The datasheet states the weight at every corner (0.998, 1.054, 1.054 and 0.942
+       at tt, ss_cold, ss_hot and ff_hot) and what it does: shaped leakage in normal
+       use, and a static error on a held fine code other than 16, up to 0.72 % of full
+       scale at ff_hot, a little over the 0.71 % that was expected.
+     - ``model`` at every corner (``cdac_fine_ratio`` in its parameter line); the
+       datasheet, Static transfer
+   * - Cases 27 to 29: a cubic of 0.07 % of full scale misses -80 dB at ss_hot, the
+       stopped-chopper curvature at ff_hot needs the OTA's loop gain at the ends of
+       its swing, and the summing nodes must stay inside the rails up to code 1.125.
+     - serious
+     - Open, with the charge sharing: a cubic budget of 0.04 %, printed as its
+       chop-edge and stopped-chopper parts, and the junction margin at code 1.125.
+     - pending ``thd_n_stretch``
+   * - Cases 30 and 31: a zero reversal count does not prove that no logic event was
+       lost, and the charge sharing and the flow need the whole channel about 15 %
+       cheaper to simulate.
+     - serious
+     - Open, with the charge sharing: each whole-channel run is to check the logic's
+       outputs as the analog side saw them.
+     - pending ``cosim_lost_events`` and ``whole_channel_cpu``
