@@ -1,27 +1,14 @@
 # Routed logic timing at one corner
 
-# Check the inputs
-foreach name {LOGIC_ODB LOGIC_LIB LOGIC_RCX LOGIC_SDC LOGIC_CORNER LOGIC_REPORTS} {
-    if {![info exists ::env($name)]} {
-        puts "timing: $name is not set"
-        exit 1
-    }
+# Load the design at this corner
+if {![info exists ::env(LOGIC_CORNER)]} {
+    puts "timing: LOGIC_CORNER is not set"
+    exit 1
 }
+set prefix timing
 set corner $::env(LOGIC_CORNER)
-set reports $::env(LOGIC_REPORTS)
-file mkdir $reports
-
-# Load the routed design with this corner's Liberty alone
-read_db $::env(LOGIC_ODB)
-read_liberty $::env(LOGIC_LIB)
-set ::clock_tree_built 1
-read_sdc $::env(LOGIC_SDC)
-
-# Extract the routing
-define_process_corner -ext_model_index 0 $corner
-extract_parasitics -ext_model_file $::env(LOGIC_RCX)
-write_spef $reports/$corner.spef
-read_spef $reports/$corner.spef
+set needed {}
+source [file join [file dirname [info script]] load_routed.tcl]
 
 # Check that every loaded net has parasitics
 # Drivers that reach no load (spare adder outputs, the tree's dummy loads) carry none.

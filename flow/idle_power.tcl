@@ -1,26 +1,10 @@
 # Routed logic power from the idle activity
 
-# Check the inputs
-foreach name {LOGIC_ODB LOGIC_LIB LOGIC_RCX LOGIC_SDC LOGIC_VCD LOGIC_REPORTS} {
-    if {![info exists ::env($name)]} {
-        puts "power: $name is not set"
-        exit 1
-    }
-}
-set reports $::env(LOGIC_REPORTS)
-file mkdir $reports
-
-# Load the routed design at typical
-read_db $::env(LOGIC_ODB)
-read_liberty $::env(LOGIC_LIB)
-set ::clock_tree_built 1
-read_sdc $::env(LOGIC_SDC)
-
-# Extract the routing
-define_process_corner -ext_model_index 0 typical
-extract_parasitics -ext_model_file $::env(LOGIC_RCX)
-write_spef $reports/typical.spef
-read_spef $reports/typical.spef
+# Load the design at typical
+set prefix power
+set corner typical
+set needed {LOGIC_VCD}
+source [file join [file dirname [info script]] load_routed.tcl]
 
 # Annotate every pin from the gate-level run
 # Antenna diodes are left out of the flow's netlist, so their pins are missing from

@@ -232,6 +232,14 @@ module gostrel_logic_tb;
     bit  clamp_fine [33:63][2];
     int  clamp_lines_low, clamp_lines_high;
 
+    // Keep the most lines seen with chop high and the fewest with chop low
+    function automatic void note_clamp_lines(input int lines);
+        if (chop)
+            clamp_lines_low = clamp_lines_low > lines ? clamp_lines_low : lines;
+        else
+            clamp_lines_high = clamp_lines_high < lines ? clamp_lines_high : lines;
+    endfunction
+
     // Check a rotation by one element, in one direction throughout
     task automatic check_rotation(input string name, input logic [ELEMENTS-1:0] earlier,
                                   input logic [ELEMENTS-1:0] later);
@@ -373,17 +381,11 @@ module gostrel_logic_tb;
         if (cycle == 0 && frame_index > WAKE_FRAMES) begin
             if (applied_coarse > ELEMENTS) begin
                 clamp_coarse[applied_coarse][chop] = 1'b1;
-                if (chop)
-                    clamp_lines_low = clamp_lines_low > lines_coarse ? clamp_lines_low : lines_coarse;
-                else
-                    clamp_lines_high = clamp_lines_high < lines_coarse ? clamp_lines_high : lines_coarse;
+                note_clamp_lines(lines_coarse);
             end
             if (applied_fine > ELEMENTS) begin
                 clamp_fine[applied_fine][chop] = 1'b1;
-                if (chop)
-                    clamp_lines_low = clamp_lines_low > lines_fine ? clamp_lines_low : lines_fine;
-                else
-                    clamp_lines_high = clamp_lines_high < lines_fine ? clamp_lines_high : lines_fine;
+                note_clamp_lines(lines_fine);
             end
         end
 
