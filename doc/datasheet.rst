@@ -40,7 +40,8 @@ Ports
    * - PD
      - input
      - CMOS
-     - Power-down, active high. Asynchronous assertion, synchronised release
+     - Power-down, active high. Asynchronous assertion, synchronised release. Hold
+       it high while VDD ramps up (see Power-up and power-down)
    * - MCLK
      - input
      - CMOS, 49.92 MHz
@@ -132,12 +133,18 @@ step within 250 ns of the dead-band.
    * - element and chopper edges after the hold opens, logic at zero delay
      - 1.16 to 2.79 ns
      - ``frame_timing``, four corners, CI run on 50b2f4f, schematic
-   * - CCCA settling to 0.5 % after the dead-band
+   * - CCCA settling to 0.5 % after the dead-band, with an ideal 10 uA bias current
      - 40.1 to 57.8 ns
      - ``ccca_settle``, four corners, CI run on 50b2f4f, extracted
 
 Power-up and power-down
 -----------------------
+
+Hold PD high while VDD ramps up, and release it once VDD is within its operating
+range. The logic has no power-on reset of its own and PD is its reset. With PD low
+through the ramp its registers start in whatever state they power up in, and the
+channel can start unmuted, without the wake sequence. If PD comes from a register of
+the SoC, give that register a reset value of 1.
 
 While PD is high the logic is in reset, every analog bias is off and the bridge holds
 both outputs low. When PD falls, the logic synchronises it to MCLK and holds reset
@@ -192,7 +199,8 @@ The rows are the specification's:
      - 17.8
      - 17.7
      - met
-   * - CCCA settling after the dead-band, ns (extracted)
+   * - CCCA settling after the dead-band, ns, with an ideal 10 uA bias current
+       (extracted)
      - at most 250
      - 48.9
      - 57.8
@@ -421,8 +429,13 @@ stage, the comparators and the frame timing:
 Model figures come from the real-number model, whose block parameters come from
 block simulations at the same corner in the same run. Transistor figures come from
 the schematics, with the CCCA as its schematic devices plus the capacitance extracted
-from its drawn layout. The noise figure is an estimate from ``.noise`` at the
-stopped-chopper operating point, because ngspice has no periodic noise analysis.
+from its drawn layout. The block benches that need a bias current, and the block runs
+from which the model takes its parameters, feed each block an ideal 10 uA in place of
+the bias block, whose output is 7.43 uA at ss_cold and 13.97 uA at ff_hot
+(``bias_start``, ``signoff sim`` on 9d63ad9, schematic), so in the channel the CCCA
+settles more slowly at ss_cold than the settling row shows. The noise figure is an
+estimate from ``.noise`` at the stopped-chopper operating point, because ngspice has
+no periodic noise analysis.
 
 Supply current
 --------------

@@ -444,3 +444,21 @@ planned for the chop-edge charge followed (cases 27 to 31).
      - Open, with the charge sharing: each whole-channel run is to check the logic's
        outputs as the analog side saw them.
      - pending ``cosim_lost_events`` and ``whole_channel_cpu``
+
+Cases found in the datasheet
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The datasheet did not ask for PD high through the supply ramp, though the
+       logic has no power-on reset, and gave ideal-bias block-bench settling as the
+       channel's.
+     - minor
+     - Both stated in the datasheet.
+     - none (documents)

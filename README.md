@@ -45,7 +45,7 @@ Icarus and the stock OpenROAD flow.
 | dynamic range, A-weighted (model) | at least 88 dB | 92.85 | 92.21 | 90.63 | 92.99 | met |
 | THD+N at -3 dBFS (model, stretch) | at most -80 dB | -58.60 | -57.98 | -56.85 | -60.28 | not met |
 | CCCA noise referred to the DAC at 384 kHz, nV/rtHz (estimate, extracted) | at most 20 | 14.5 | 13.3 | 17.8 | 17.7 | met |
-| CCCA settling after the dead-band, ns (extracted) | at most 250 | 48.9 | 57.8 | 54.1 | 40.1 | met |
+| CCCA settling after the dead-band, ns, with an ideal 10 uA bias current (extracted) | at most 250 | 48.9 | 57.8 | 54.1 | 40.1 | met |
 | gain at +0.5 FS, % | within 2 | -0.59 | -0.94 | -0.77 | -0.47 | met |
 | wake-up at idle, us | at most 30 | 0.0 | 0.0 | 0.0 | 0.0 | met |
 | pop during wake-up, mV | at most 20 | 0.00 | 0.03 | 0.08 | 0.13 | met |
